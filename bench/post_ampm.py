@@ -1,0 +1,38 @@
+#!/usr/bin/env python3
+"""ampm figures"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from swale import measure, phase  # noqa: E402
+
+CYCLES = 10
+
+frequency = measure.condition("fin", 8.4e9)
+record = measure.run_folder() / "ampm.dat"
+print(f"reading {record}")
+waves = phase.read(record)
+time, envelope = waves.time, waves["v(envsrc)"]
+reference = waves["v(srcp)"] - waves["v(srcn)"]
+
+# Find the end of each envelope plateau
+changing = np.abs(np.diff(envelope)) > 1e-6
+edges = np.flatnonzero(changing & ~np.r_[False, changing[:-1]])
+ends = [float(time[index]) for index in edges] + [float(time[-1])]
+levels = [float(envelope[index]) for index in edges] + [float(envelope[-1])]
+if len(levels) < 2 or abs(levels[0] - 0.9) > 1e-3:
+    raise phase.MeasurementError(f"expected envelope steps from 0.9 V, found {levels}")
+
+# Fit output and input over the last cycles of each plateau
+phases = []
+for end, level in zip(ends, levels):
+    output = phase.fit(time, waves["v(out)"], frequency, CYCLES, end)
+    source = phase.fit(time, reference, frequency, CYCLES, end)
+    phases.append(phase.phase_difference(output, source))
+    print(f"envelope {level:.2f} V: {phase.power_dbm(output):6.2f} dBm, phase {phases[-1]:7.2f} deg")
+measure.report(spread_deg=phase.spread(phases, reference=phases[0]))

@@ -1,0 +1,30 @@
+swale pout: output power, efficiency and stress at 8.4 GHz
+.include ../circuit/swale_pa.spice
+
+* 0 dBm available in total, 0.5 mW from each 50 ohm leg
+.param fin=8.4e9 vleg=0.4472
+
+* Input legs
+vsrcp srcp 0 dc 0 sin(0 {vleg} {fin} 0 0 0)
+rsrcp srcp inp 50
+vsrcn srcn 0 dc 0 sin(0 {vleg} {fin} 0 0 180)
+rsrcn srcn inn 50
+
+* Envelope and driver rail
+venv envsrc 0 dc 0.9
+renv envsrc env 1
+vdd vdd 0 dc {vdd}
+
+* Load
+rout out 0 50
+
+xpa inp inn out env vdd 0 swale_pa
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(srcp) v(srcn) v(envsrc) i(venv) i(vdd) v(vdd) v(xpa.dp) v(xpa.dn) v(xpa.gp) v(xpa.gn) v(xpa.xquad.xgp) v(xpa.xquad.xgn) v(xpa.xquad.xsp) v(xpa.xquad.xsn) v(env) v(xpa.xload.ba) v(xpa.xload.bb) v(xpa.xload.xfeedp.mid) v(xpa.xload.xfeedn.mid) v(xpa.xload.xarmp.mid) v(xpa.xload.xarmn.mid)
+tran 1p 6n 0 1p
+wrdata pout.dat v(out) v(srcp) v(srcn) v(envsrc) i(venv) i(vdd) v(vdd) v(xpa.dp) v(xpa.dn) v(xpa.gp) v(xpa.gn) v(xpa.xquad.xgp) v(xpa.xquad.xgn) v(xpa.xquad.xsp) v(xpa.xquad.xsn) v(env) v(xpa.xload.ba) v(xpa.xload.bb) v(xpa.xload.xfeedp.mid) v(xpa.xload.xfeedn.mid) v(xpa.xload.xarmp.mid) v(xpa.xload.xarmn.mid)
+.endc
+.end

@@ -1,0 +1,56 @@
+* swale bias
+.subckt swale_bias vdd vbn vbq vbx vss
+
+* Beta multiplier, 4:1
+* The loop devices are copies of the driver unit, so the gm held constant is the unit's.
+xloop1 ng ng vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xloop2a pg ng ns vss sg13_lv_nmos w=2u l=0.13u ng=1
+xloop2b pg ng ns vss sg13_lv_nmos w=2u l=0.13u ng=1
+xloop2c pg ng ns vss sg13_lv_nmos w=2u l=0.13u ng=1
+xloop2d pg ng ns vss sg13_lv_nmos w=2u l=0.13u ng=1
+xrloop ns vss vss rppd w=1u l=7.5u $ 2.0 kohm, sets 50 uA in the unit
+xtop1 ng pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+xtop2 pg pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+
+* Mirror gate decoupled to vdd
+* The gate rides on vdd ripple, so the currents do not. On a fast ramp it also holds the loop off,
+* and the start-up below has to pull it down.
+xcdecp pg vdd cap_cmim w=25.8u l=25.8u $ 1 pF
+
+* Start-up
+* The sense device is a narrow copy of the loop device, so the kick holds until the loop conducts.
+* Once started, only the pull-up draws current, under 1 uA.
+xsense su ng vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpull su vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
+xkick pg su vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+
+* Driver unit, 50 uA
+xcopyn vbn pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+xunit vbn vbn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* Injection-gate bias, 25 uA into an hv replica
+* The width of xrepq sets vbq: 8u gives 0.85 V at tt.
+xcopyq vbq pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ 25 uA, half of xcopyn
+xrepq vbq vbq vss vss sg13_hv_nmos w=8u l=1u ng=2 $ 0.85 V at tt, the injection gate at threshold plus 0.15 V
+
+* Cross-coupled gate bias, 25 uA into an hv replica
+* The width of xrepx sets vbx. It stays near 0.93 V at tt because the replica needs about
+* 1.02 V at ss_cold, where the 1.08 V rail leaves xcopyx only 60 mV.
+xcopyx vbx pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ 25 uA, as xcopyq
+xrepx vbx vbx vss vss sg13_hv_nmos w=5u l=1u ng=1 $ 0.93 V at tt, threshold plus 0.23 V
+
+* Decoupling, 0.5 pF each
+* Small enough that the outputs settle within about 20 ns of the rail.
+xcdecn vbn vss cap_cmim w=18.3u l=18.3u $ 0.5 pF
+xcdecq vbq vss cap_cmim w=18.3u l=18.3u $ 0.5 pF, 20 dB under the gate-bias resistors at 8.4 GHz
+xcdecx vbx vss cap_cmim w=18.3u l=18.3u $ 0.5 pF, as xcdecq
+
+* Wire loads
+xcwng ng vss cparasitic c=3f
+xcwpg pg vss cparasitic c=5f
+xcwns ns vss cparasitic c=2f
+xcwsu su vss cparasitic c=2f
+xcwvbn vbn vss cparasitic c=5f
+xcwvbq vbq vss cparasitic c=5f
+xcwvbx vbx vss cparasitic c=5f
+.ends swale_bias

@@ -1,0 +1,28 @@
+* swale class-E load and balun
+.include coil.spice
+.subckt swale_load dp dn env out vss
+
+* DC feed, centre-tapped to env
+xfeedp dp env coil l=0.6n $ tunes out the quad, tuned on the whole stage for output power and AM/PM
+xfeedn dn env coil l=0.6n $ mirror of xfeedp
+
+* Series arms
+xarmp dp ba coil l=0.8n $ keeps the balun capacitor off the drain at the harmonics
+xarmn dn bb coil l=0.8n $ mirror of xarmp
+
+* Lattice balun
+* Arms of 65 ohm put 42 ohm on each of ba and bb for 50 ohm at out.
+xbalp ba bla coil l=1.41n $ 65 ohm with the 2 pF block in series
+xcblkp bla out cap_cmim w=36.5u l=36.5u $ 2 pF DC block
+xcbalp ba vss cap_cmim w=13.94u l=13.94u $ 292 fF, 65 ohm
+xcbaln bb out cap_cmim w=13.94u l=13.94u $ 292 fF, 65 ohm
+xbaln bb blb coil l=1.41n $ 65 ohm with the 2 pF block in series
+xcblkn blb vss cap_cmim w=36.5u l=36.5u $ 2 pF DC block
+
+* Wire loads and MIM bottom plates
+xcwba ba vss cparasitic c=8f
+xcwbb bb vss cparasitic c=8f
+xcwla bla vss cparasitic c=15f
+xcwlb blb vss cparasitic c=15f
+xcwout out vss cparasitic c=10f
+.ends swale_load
