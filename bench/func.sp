@@ -7,14 +7,16 @@ swale func: power-up from zero rails to a locked output
 * Driver rail from zero in 5 ns
 vdd vdd 0 pwl(0 0 5n {vdd})
 
-* Input legs, on from 30 ns
-vsrcp srcp 0 dc 0 sin(0 {vleg} {fin} 30n 0 0)
+* Input legs, on from 250 ns, once the bias has settled
+vsrcp srcp 0 dc 0 sin(0 {vleg} {fin} 250n 0 0)
 rsrcp srcp inp 50
-vsrcn srcn 0 dc 0 sin(0 {vleg} {fin} 30n 0 180)
+vsrcn srcn 0 dc 0 sin(0 {vleg} {fin} 250n 0 180)
 rsrcn srcn inn 50
 
 * Envelope to 0.9 V, a step to 0.45 V and back
-venv envsrc 0 pwl(0 0 31n 0 31.1n 0.9 35n 0.9 35.05n 0.45 37n 0.45 37.05n 0.9 41n 0.9)
+* The last plateau is long because the cross-coupled gate bias recovers from each step
+* with a time constant of about 17 ns.
+venv envsrc 0 pwl(0 0 251n 0 251.1n 0.9 255n 0.9 255.05n 0.45 257n 0.45 257.05n 0.9 285n 0.9)
 renv envsrc env 1
 
 * Load
@@ -26,7 +28,7 @@ xpa inp inn out env vdd 0 swale_pa
 set wr_singlescale
 set wr_vecnames
 save v(out) v(envsrc) v(vdd)
-tran 1p 41n 0 1p uic
+tran 10p 285n 0 50p uic
 wrdata func.dat v(out) v(envsrc) v(vdd)
 .endc
 .end

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from swale import measure, phase  # noqa: E402
 
-CYCLES = 10
+CYCLES = 20
 
 frequency = measure.condition("fin", 8.4e9)
 record = measure.run_folder() / "ampm.dat"

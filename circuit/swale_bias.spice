@@ -28,16 +28,16 @@ xkick pg su vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 xcopyn vbn pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 xunit vbn vbn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* Injection-gate bias, 25 uA into an hv replica
-* The width of xrepq sets vbq: 8u gives 0.85 V at tt.
-xcopyq vbq pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ 25 uA, half of xcopyn
-xrepq vbq vbq vss vss sg13_hv_nmos w=8u l=1u ng=2 $ 0.85 V at tt, the injection gate at threshold plus 0.15 V
+* Injection-gate bias, 50 uA into an hv replica
+* The width of xrepq sets vbq: 16u gives 0.85 V at tt.
+xcopyq vbq pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ 50 uA, charges the driver's gate network in about 25 ns
+xrepq vbq vbq vss vss sg13_hv_nmos w=16u l=1u ng=4 $ 0.85 V at tt, the injection gate at threshold plus 0.15 V
 
-* Cross-coupled gate bias, 25 uA into an hv replica
+* Cross-coupled gate bias, 100 uA into an hv replica
 * The width of xrepx sets vbx. It stays near 0.93 V at tt because the replica needs about
 * 1.02 V at ss_cold, where the 1.08 V rail leaves xcopyx only 60 mV.
-xcopyx vbx pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ 25 uA, as xcopyq
-xrepx vbx vbx vss vss sg13_hv_nmos w=5u l=1u ng=1 $ 0.93 V at tt, threshold plus 0.23 V
+xcopyx vbx pg vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 100 uA, charges the 5 pF of coupling capacitors in about 50 ns
+xrepx vbx vbx vss vss sg13_hv_nmos w=20u l=1u ng=4 $ 0.93 V at tt, threshold plus 0.23 V
 
 * Decoupling, 0.5 pF each
 * Small enough that the outputs settle within about 20 ns of the rail.

@@ -3,8 +3,8 @@
 .subckt swale_load dp dn env out vss
 
 * DC feed, centre-tapped to env
-xfeedp dp env coil l=0.6n $ tunes out the quad, tuned on the whole stage for output power and AM/PM
-xfeedn dn env coil l=0.6n $ mirror of xfeedp
+xfeedp dp env coil l=0.66n $ tunes out the quad, tuned on the whole stage for output power and AM/PM
+xfeedn dn env coil l=0.66n $ mirror of xfeedp
 
 * Series arms
 xarmp dp ba coil l=0.8n $ keeps the balun capacitor off the drain at the harmonics

@@ -123,11 +123,16 @@ xrdegn xsn vss vss rsil w=20u l=4.4u $ mirror of rdegp
 
 * Gate coupling from the opposite drain
 xccoupp xgp dn cap_cmim w=38.2u l=38.2u $ 2.2 pF, four times the gate, so the gate sees 0.8 of the drain swing
-xccoupn xgn dp cap_cmim w=38.2u l=38.2u $ mirror of ccoupp
+xccoupn xgn dp cap_cmim w=38.2u l=38.2u $ mirror of xccoupp
 
 * Gate bias from vbx
-xrbiasp xgp vbx vss rppd w=1u l=7.4u $ 2 kohm, so the gate bias follows an envelope step within a few ns
-xrbiasn xgn vbx vss rppd w=1u l=7.4u $ mirror of rbiasp
+xrbiasp xgp vbx vss rppd w=1u l=3.6u $ 1 kohm, so the gate bias settles about 3 ns after an envelope step
+xrbiasn xgn vbx vss rppd w=1u l=3.6u $ mirror of xrbiasp
+
+* Gate bias decoupling
+* Each envelope step sends the coupling capacitors' charge into vbx. This capacitor holds vbx
+* still, so the gates settle with their own time constant and not with the bias block's.
+xcvbx vbx vss cap_cmim w=81.6u l=81.6u $ 10 pF, twice the coupling capacitance that feeds it
 
 * Envelope decoupling
 xcenv env vss cap_cmim w=57.7u l=57.7u $ 5 pF, a few ohm at 8.4 GHz beside the switches
