@@ -27,5 +27,6 @@ set wr_vecnames
 save v(out) v(srcp) v(srcn) v(envsrc)
 tran 1p 64n 0 1p
 wrdata ampm.dat v(out) v(srcp) v(srcn) v(envsrc)
+rusage time
 .endc
 .end

@@ -30,5 +30,6 @@ set wr_vecnames
 save v(out) v(envsrc) v(vdd)
 tran 10p 285n 0 50p uic
 wrdata func.dat v(out) v(envsrc) v(vdd)
+rusage time
 .endc
 .end

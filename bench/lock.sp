@@ -26,5 +26,6 @@ set wr_vecnames
 save v(out) v(srcp) v(srcn) v(envsrc) i(venv) i(vdd) v(vdd) v(xpa.dp) v(xpa.dn) v(xpa.gp) v(xpa.gn) v(xpa.xquad.xgp) v(xpa.xquad.xgn) v(xpa.xquad.xsp) v(xpa.xquad.xsn) v(env) v(xpa.xload.ba) v(xpa.xload.bb) v(xpa.xload.xfeedp.mid) v(xpa.xload.xfeedn.mid) v(xpa.xload.xarmp.mid) v(xpa.xload.xarmn.mid)
 tran 1p 8n 0 1p
 wrdata lock.dat v(out) v(srcp) v(srcn) v(envsrc) i(venv) i(vdd) v(vdd) v(xpa.dp) v(xpa.dn) v(xpa.gp) v(xpa.gn) v(xpa.xquad.xgp) v(xpa.xquad.xgn) v(xpa.xquad.xsp) v(xpa.xquad.xsn) v(env) v(xpa.xload.ba) v(xpa.xload.bb) v(xpa.xload.xfeedp.mid) v(xpa.xload.xfeedn.mid) v(xpa.xload.xarmp.mid) v(xpa.xload.xarmn.mid)
+rusage time
 .endc
 .end

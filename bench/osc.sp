@@ -21,7 +21,8 @@ xpa inp inn out env vdd 0 swale_pa
 set wr_singlescale
 set wr_vecnames
 save v(out)
-tran 1p 12n 0 1p
+tran 1p 30n 0 1p
 wrdata osc.dat v(out)
+rusage time
 .endc
 .end

@@ -42,12 +42,13 @@ def node(waves, net):
     return np.zeros_like(waves.time) if name is None else waves[name]
 
 
-def pair_stress(waves, devices):
-    """Largest voltage over the record across any of the six terminal pairs of any device."""
+def pair_stress(waves, devices, start=None):
+    """Largest voltage across any of the six terminal pairs of any device, from start to the end."""
+    window = waves.time >= (waves.time[0] if start is None else start)
     worst, where = None, None
     for name, nets in devices:
         for first, second in itertools.combinations(range(4), 2):
-            across = float(np.max(np.abs(node(waves, nets[first]) - node(waves, nets[second]))))
+            across = float(np.max(np.abs(node(waves, nets[first]) - node(waves, nets[second]))[window]))
             if worst is None or across > worst:
                 worst, where = across, f"{name} {'dgsb'[first]}{'dgsb'[second]}"
     if worst is None:

@@ -29,6 +29,8 @@ class Subcircuit:
 
 
 def _lines(path):
+    if not Path(path).is_file():
+        raise NetlistError(f"{path}: no such netlist")
     text = Path(path).read_text()
     text = re.sub(r"\n\+", " ", text)
     for line in text.split("\n"):
@@ -76,8 +78,8 @@ def vector(net):
 class Scope:
     """Maps a net inside a chain of instances to its name at the top of the bench."""
 
-    def __init__(self, deck, top="swale_pa"):
-        self.cells = read(CIRCUIT / f"{top}.spice")
+    def __init__(self, deck, top="swale_pa", folder=CIRCUIT):
+        self.cells = read(Path(folder) / f"{top}.spice")
         self.top = top
         self.path, self.nodes = instance_line(deck, top)
 
