@@ -34,7 +34,7 @@ xinjp26 dp gp vss vss sg13_hv_nmos w=10u l=0.45u ng=4
 xinjp27 dp gp vss vss sg13_hv_nmos w=10u l=0.45u ng=4
 xinjp28 dp gp vss vss sg13_hv_nmos w=10u l=0.45u ng=4
 xinjp29 dp gp vss vss sg13_hv_nmos w=10u l=0.45u ng=4
-xinjn00 dn gn vss vss sg13_hv_nmos w=10u l=0.45u ng=4 $ mirror of xinjp
+xinjn00 dn gn vss vss sg13_hv_nmos w=10u l=0.45u ng=4 $ mirror of xinjp00
 xinjn01 dn gn vss vss sg13_hv_nmos w=10u l=0.45u ng=4
 xinjn02 dn gn vss vss sg13_hv_nmos w=10u l=0.45u ng=4
 xinjn03 dn gn vss vss sg13_hv_nmos w=10u l=0.45u ng=4
@@ -91,7 +91,7 @@ xcrsp21 dp xgp xsp vss sg13_hv_nmos w=10u l=0.45u ng=4
 xcrsp22 dp xgp xsp vss sg13_hv_nmos w=10u l=0.45u ng=4
 xcrsp23 dp xgp xsp vss sg13_hv_nmos w=10u l=0.45u ng=4
 xcrsp24 dp xgp xsp vss sg13_hv_nmos w=10u l=0.45u ng=4
-xcrsn00 dn xgn xsn vss sg13_hv_nmos w=10u l=0.45u ng=4 $ mirror of xcrsp
+xcrsn00 dn xgn xsn vss sg13_hv_nmos w=10u l=0.45u ng=4 $ mirror of xcrsp00
 xcrsn01 dn xgn xsn vss sg13_hv_nmos w=10u l=0.45u ng=4
 xcrsn02 dn xgn xsn vss sg13_hv_nmos w=10u l=0.45u ng=4
 xcrsn03 dn xgn xsn vss sg13_hv_nmos w=10u l=0.45u ng=4
@@ -119,7 +119,7 @@ xcrsn24 dn xgn xsn vss sg13_hv_nmos w=10u l=0.45u ng=4
 
 * Source degeneration, 2 ohm, not bypassed
 xrdegp xsp vss vss rsil w=20u l=4.4u $ 2 ohm, 1.5 ohm of body and two 0.22 ohm heads
-xrdegn xsn vss vss rsil w=20u l=4.4u $ mirror of rdegp
+xrdegn xsn vss vss rsil w=20u l=4.4u $ mirror of xrdegp
 
 * Gate coupling from the opposite drain
 xccoupp xgp dn cap_cmim w=38.2u l=38.2u $ 2.2 pF, four times the gate, so the gate sees 0.8 of the drain swing

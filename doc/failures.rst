@@ -57,3 +57,66 @@ With 10 kohm gate-bias resistors, each envelope step moved the cross-coupled gat
 through the coupling capacitor, and the output amplitude was still creeping by more
 than 1 % two nanoseconds later. The resistors are now 2 kohm, which costs 0.04 dB of
 output power and brings the time constant to about 4 ns.
+
+AM/PM read before the bias settled
+----------------------------------
+
+With 4 ns envelope steps the ``ampm`` bench read 7.5 degrees and every fit passed its
+settling checks, but the phase was still moving by about 0.3 degree per ns. Held for
+16 ns the same circuit read 12 degrees. The cross-coupled gate bias recovered through
+``vbx`` itself, whose 1.25 kohm replica stretched the time constant to about 17 ns. A
+10 pF capacitor on ``vbx`` in the quad and 1 kohm gate-bias resistors bring it to about
+3 ns, the bench now holds each step for 12 ns and fits 20 cycles, and the feed coil was
+retuned from 0.6 to 0.66 nH, which took the settled spread to 6.4 degrees.
+
+Bias too slow for a power-up run
+--------------------------------
+
+With 3 pF of decoupling on each output and 10 uA in each replica, ``vbx`` was still near
+0 V 30 ns after the rail came up, because it has to charge both coupling capacitors. The
+replicas now take 50 uA (``vbq``) and 100 uA (``vbx``) and the bias decoupling is 0.5 pF,
+so the bias settles in about 200 ns, and ``func`` turns the input on at 250 ns.
+
+Bias start-up hang at ss_cold
+-----------------------------
+
+A first start-up branch had its kick device's source on a loop node and left the beta
+multiplier off at ss_cold. The kick's source is now on vss and the sense device is a
+narrow copy of the loop device.
+
+Kit subcircuits written as R and C elements
+-------------------------------------------
+
+Lines such as ``c1 a b cap_cmim`` fail in ngspice 45 with "unknown parameter". Every kit
+resistor, capacitor and ``cparasitic`` is an X instance.
+
+Driver with a choke to vdd
+--------------------------
+
+An nmos stage with its drain coil to vdd has its bulk at vss, so the drain may swing only
+0.33 V at ff_cold before the drain-bulk pair passes 1.65 V, and the stage needed more
+than 20 mW. A resistor feed to lower the drain tracked vdd and reached 1.73 V at ff_cold.
+The driver is a push-pull pair on each leg, whose drain sits between the rails.
+
+Driver pmos fed from vbn
+------------------------
+
+A pmos current feed mirrored from ``vbn`` followed the bias current, 39 uA at ss_hot and
+62 uA at ff_cold, so the gate swing was least at ss_hot. The pmos is now biased from the
+drain level and carries the nmos current.
+
+Uneven injection-gate waveform
+------------------------------
+
+The hv gates' nonlinear capacitance put a second harmonic of about 0.04 V on the gates
+and deepened the low point by 0.05 to 0.07 V. The gate coils' centre tap is a series
+trap at 16.8 GHz.
+
+PAE below 15 % at the typical corner
+------------------------------------
+
+With the first load (80 ohm balun arms, 1 nH series arms, 0.64 nH feed) the stage gave
+14.0 % at tt, because the driver draws 20 mW. A driver of 140 um instead of 180 um gave
+13.7 %, since the output fell with the gate swing. A load retuned for more drain current
+(65 ohm arms, 0.8 nH series arms, 0.66 nH feed) gives 16.5 % at tt. At ss_hot the PAE is
+still 14.3 %.

@@ -21,9 +21,10 @@ amplitude follows `env` from 0 to 0.9 V.
 ## Results
 
 Schematic figures at the typical corner (tt, 1.2 V, 27 C), 0.9 V envelope, 0 dBm
-available input at 8.4 GHz, from the run of `signoff run signoff/swale.toml` on the
-commit that last changed this table (`build/signoff/swale/spec/table.md`). No layout is
-drawn yet, so nothing here comes from an extracted netlist.
+available input at 8.4 GHz, from `build/signoff/swale/spec/table.md` of the CI run
+(`.ci/run` on a clean clone, empty HOME) of commit 78fa35f, whose circuits and benches
+are the ones here. No layout is drawn yet, so nothing here comes from an extracted
+netlist.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
@@ -64,9 +65,29 @@ Each comes from the schematic at tt unless it names a corner.
 | Injection-gate swing at ss_hot | 0.76 V | `make driver-check` |
 | Largest lv terminal pair at ff_cold | 1.23 V | `make driver-check` |
 | Free-running frequency and power | 7.78 GHz, 4.0 dBm | `osc` |
-| Free-running at ss_cold | 7.97 GHz, 3.8 dBm | `osc` |
+| Free-running at ss_cold | 7.96 GHz, 3.9 dBm | `osc` |
 | Free-running at ss_hot | no oscillation | `osc` |
 | Free-running at ff_cold | 6.31 GHz, 9.0 dBm (a lower mode) | `osc` |
+
+The driver figures come from `make driver-check` and the bias power from `startup`, run
+by hand on the same circuits.
+
+### CPU time
+
+ngspice analysis time of one run at tt, from the `rusage` line of each run log in the
+same CI run. Every bench runs on one thread.
+
+| Bench | Seconds | Plan's budget |
+|---|---|---|
+| `func` | 54 | 120 |
+| `pout` | 11 | 60 |
+| `lock` (one input frequency) | 15 | 60 |
+| `ampm` | 115 | 120 |
+| `startup` | under 1 | |
+| `osc` | 47 | 60 |
+
+The whole `signoff run`, with 8 mismatch samples of `ampm`, took 296 s of wall time on
+8 cores and about 35 core-minutes.
 
 ### Budgets of the plan that are missed
 
@@ -129,7 +150,10 @@ has not settled. `doc/design_review.rst` holds the review findings and their tes
 
 Every hv RF device is a row of repeated 10 um, four-finger instances, because the kit's
 hv model adds a fixed gate resistance to each instance. A single 90 um instance has a
-third of the loop gain at 8.4 GHz.
+third of the loop gain at 8.4 GHz. Junction areas are left to the kit, which computes
+them from w and ng (a 10 um cell gets a drain area of 1.9 um2). Main nets carry estimated
+wire loads (the kit's `cparasitic`), including the bottom plate of each coupling
+capacitor.
 
 ## Not built yet
 
