@@ -26,8 +26,7 @@ def stage(deck, record, frequency):
 
     # Sum the supplies
     penv = measure.source_power(time, waves["v(envsrc)"], waves["i(venv)"], output)
-    vdd = measure.mean_over(time, measure.node(waves, scope.nodes[scope.cell("swale_pa").ports.index("vdd")]), output)
-    pvdd = -vdd * measure.mean_over(time, waves["i(vdd)"], output)
+    pvdd = measure.source_power(time, waves["v(vdd)"], waves["i(vdd)"], output)
 
     # Take the drain power from the load network's coil currents
     pdrain = pquad = 0.0
@@ -43,9 +42,8 @@ def stage(deck, record, frequency):
     return dict(pout_dbm=phase.power_dbm(output), pae_pct=100 * (pout_w - 1e-3) / (penv + pvdd),
                 pdc_mw=1e3 * (penv + pvdd), penv_mw=1e3 * penv, pvdd_mw=1e3 * pvdd, pdrain_mw=1e3 * pdrain,
                 drain_eff_pct=100 * pdrain / pquad, network_loss_db=10 * math.log10(pdrain / pout_w),
-                vpair_v=vpair), waves, output
+                vpair_v=vpair)
 
 
 if __name__ == "__main__":
-    figures, _, _ = stage(ROOT / "bench" / "pout.sp", measure.run_folder() / "pout.dat", measure.F0)
-    measure.report(**figures)
+    measure.report(**stage(ROOT / "bench" / "pout.sp", measure.run_folder() / "pout.dat", measure.F0))

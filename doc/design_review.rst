@@ -107,8 +107,9 @@ Second review
        directly coupled pair free-runs near 9.4 GHz, outside the lock range.
      - major
      - The network was tuned on the transistor quad for output power, self-oscillation
-       and AM/PM together, so the idle quad free-runs below 8.4 GHz (7.8 GHz at tt) and
-       the stage locks from 8.0 to 8.8 GHz at every corner. A lag resistor in the gate
+       and AM/PM together, so the idle quad free-runs below 8.4 GHz (7.8 GHz at tt in ``osc``)
+       and the stage locks from 8.0 to 8.8 GHz at every corner in ``lock``, both on the
+       schematic. A lag resistor in the gate
        path was tried and stopped the oscillation. Zero-voltage switching is given up,
        and the free-running frequency budget is missed.
      - ``osc``, ``pout``, ``ampm``

@@ -1,8 +1,10 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and its fix. Figures come from schematic runs
-at the typical corner unless an entry says otherwise.
+Each entry gives what failed, its cause and its fix. Figures are from the schematic at
+the typical corner: either the named bench through ``signoff sim``, or, for the quad and
+load on their own, design sweeps with an ideal 8.4 GHz gate drive that are not kept in
+the project.
 
 Wide hv instances starve the loop
 ---------------------------------
