@@ -14,8 +14,8 @@ vsrcn srcn 0 dc 0 sin(0 {vleg} {fin} 250n 0 180)
 rsrcn srcn inn 50
 
 * Envelope to 0.9 V, a step to 0.45 V and back
-* The last plateau is long because the cross-coupled gate bias recovers from each step
-* with a time constant of about 17 ns.
+* The last plateau is long so that the output phase, which follows the cross-coupled gate
+* bias after each step, has settled to the fit's bound before the last 20 cycles.
 venv envsrc 0 pwl(0 0 251n 0 251.1n 0.9 255n 0.9 255.05n 0.45 257n 0.45 257.05n 0.9 285n 0.9)
 renv envsrc env 1
 

@@ -103,3 +103,12 @@ def test_run_folder_needs_a_folder(monkeypatch):
     monkeypatch.setattr("sys.argv", ["post"])
     with pytest.raises(phase.MeasurementError):
         measure.run_folder()
+
+
+def test_pair_stress_window_leaves_out_the_start():
+    time = np.linspace(0, 1e-9, 11)
+    drain = np.where(time < 0.5e-9, 3.0, 1.0)
+    record = waves(time, **{"xdut.drain": drain, "in": np.zeros(11), "xdut.xblock.s": np.zeros(11)})
+    devices = scope().devices("mini_block", "sg13_hv_nmos")
+    assert measure.pair_stress(record, devices)[0] == pytest.approx(3.0)
+    assert measure.pair_stress(record, devices, start=0.5e-9)[0] == pytest.approx(1.0)
