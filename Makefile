@@ -1,19 +1,15 @@
 # swale
 
-BENCHES = func pout lock ampm startup osc
+BENCHES = func pout lock ampm startup osc loopgain driver
 SIGNOFF = signoff/swale.toml
-empty :=
-space := $(empty) $(empty)
-SIM = build/signoff/swale.sim.$(subst $(space),+,$(BENCHES))
 
-.PHONY: all table test pytest signoff driver-check clean
+.PHONY: all table test pytest signoff clean
 
 all: table
 
-# Typical results table, schematic, no mismatch samples
+# Typical results, schematic, no mismatch samples
 table:
-	signoff sim $(SIGNOFF) $(BENCHES) --corner tt --samples 0 || true
-	cat $(SIM)/spec/table.md
+	signoff sim $(SIGNOFF) $(BENCHES) --corner tt --samples 0
 
 # What CI runs
 test: pytest signoff
@@ -29,10 +25,6 @@ signoff:
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
-
-# Driver design bench, ff_cold stress and ss_hot gate swing
-driver-check:
-	python3 bench/driver_check.py
 
 clean:
 	rm -rf build

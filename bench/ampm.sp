@@ -2,7 +2,7 @@ swale ampm: output phase against envelope
 .include ../circuit/swale_pa.spice
 
 * 0 dBm available in total, 0.5 mW from each 50 ohm leg
-.param fin=8.4e9 vleg=0.4472
+.param fin=8.4e9 vleg=0.4472 hold=6n edge=50p
 
 * Input legs
 vsrcp srcp 0 dc 0 sin(0 {vleg} {fin} 0 0 0)
@@ -10,9 +10,10 @@ rsrcp srcp inp 50
 vsrcn srcn 0 dc 0 sin(0 {vleg} {fin} 0 0 180)
 rsrcn srcn inn 50
 
-* Envelope steps of 0.1 V from 0.9 V down to 0.4 V, 50 ps edges
-* Each step is held for 12 ns, four time constants of the cross-coupled gate bias.
-venv envsrc 0 pwl(0 0.9 4n 0.9 4.05n 0.8 16n 0.8 16.05n 0.7 28n 0.7 28.05n 0.6 40n 0.6 40.05n 0.5 52n 0.5 52.05n 0.4 64n 0.4)
+* Envelope from 0.9 V down to 0.4 V in 0.1 V steps, then to 0 V
+venv envsrc 0 pwl(0 0.9 {hold} 0.9
++ {hold+edge} 0.8 {2*hold} 0.8 {2*hold+edge} 0.7 {3*hold} 0.7 {3*hold+edge} 0.6 {4*hold} 0.6
++ {4*hold+edge} 0.5 {5*hold} 0.5 {5*hold+edge} 0.4 {6*hold} 0.4 {6*hold+edge} 0 {7*hold} 0)
 renv envsrc env 1
 vdd vdd 0 dc {vdd}
 
@@ -21,11 +22,12 @@ rout out 0 50
 
 xpa inp inn out env vdd 0 swale_pa
 
+.tran 1p {7*hold} 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) v(srcp) v(srcn) v(envsrc)
-tran 1p 64n 0 1p
+run
 wrdata ampm.dat v(out) v(srcp) v(srcn) v(envsrc)
 rusage time
 .endc

@@ -2,7 +2,7 @@ swale lock: output phase drift with the input at fin
 .include ../circuit/swale_pa.spice
 
 * 0 dBm available in total, 0.5 mW from each 50 ohm leg
-.param fin=8.4e9 vleg=0.4472
+.param fin=8.4e9 vleg=0.4472 tstop=8n
 
 * Input legs
 vsrcp srcp 0 dc 0 sin(0 {vleg} {fin} 0 0 0)
@@ -20,12 +20,14 @@ rout out 0 50
 
 xpa inp inn out env vdd 0 swale_pa
 
+.tran 1p {tstop} 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(srcp) v(srcn) v(envsrc) i(venv) i(vdd) v(vdd) v(xpa.dp) v(xpa.dn) v(xpa.gp) v(xpa.gn) v(xpa.xquad.xgp) v(xpa.xquad.xgn) v(xpa.xquad.xsp) v(xpa.xquad.xsn) v(env) v(xpa.xload.ba) v(xpa.xload.bb) v(xpa.xload.xfeedp.mid) v(xpa.xload.xfeedn.mid) v(xpa.xload.xarmp.mid) v(xpa.xload.xarmn.mid)
-tran 1p 8n 0 1p
-wrdata lock.dat v(out) v(srcp) v(srcn) v(envsrc) i(venv) i(vdd) v(vdd) v(xpa.dp) v(xpa.dn) v(xpa.gp) v(xpa.gn) v(xpa.xquad.xgp) v(xpa.xquad.xgn) v(xpa.xquad.xsp) v(xpa.xquad.xsn) v(env) v(xpa.xload.ba) v(xpa.xload.bb) v(xpa.xload.xfeedp.mid) v(xpa.xload.xfeedn.mid) v(xpa.xload.xarmp.mid) v(xpa.xload.xarmn.mid)
+save v(out) v(srcp) v(srcn)
+save v(xpa.dp) v(xpa.dn) v(xpa.gp) v(xpa.gn) v(xpa.xquad.xgp) v(xpa.xquad.xgn) v(xpa.xquad.xsp) v(xpa.xquad.xsn)
+run
+wrdata lock.dat v(out) v(srcp) v(srcn) v(xpa.dp) v(xpa.dn) v(xpa.gp) v(xpa.gn) v(xpa.xquad.xgp) v(xpa.xquad.xgn) v(xpa.xquad.xsp) v(xpa.xquad.xsn)
 rusage time
 .endc
 .end

@@ -11,9 +11,10 @@ renv envsrc env 1
 vdd vdd 0 dc {vdd}
 
 * Load, returned through a small kick
-* The deck is symmetric, so it starts from a 20 mV, 100 ps pulse behind the load.
+* The deck is symmetric, so it starts from a 100 ps pulse behind the load, 20 mV unless the run sets kick.
+.param kick=20m
 rout out kick 50
-vkick kick 0 dc 0 pulse(0 20m 50p 20p 20p 100p 1)
+vkick kick 0 dc 0 pulse(0 {kick} 50p 20p 20p 100p 1)
 
 xpa inp inn out env vdd 0 swale_pa
 

@@ -12,8 +12,9 @@ sys.path.insert(0, str(ROOT))
 from swale import measure, phase  # noqa: E402
 
 CYCLES = 20
+LEVELS = (0.9, 0.8, 0.7, 0.6, 0.5, 0.4, 0.0)
 
-frequency = measure.condition("fin", 8.4e9)
+frequency = measure.condition("fin", measure.F0)
 record = measure.run_folder() / "ampm.dat"
 print(f"reading {record}")
 waves = phase.read(record)
@@ -25,14 +26,15 @@ changing = np.abs(np.diff(envelope)) > 1e-6
 edges = np.flatnonzero(changing & ~np.r_[False, changing[:-1]])
 ends = [float(time[index]) for index in edges] + [float(time[-1])]
 levels = [float(envelope[index]) for index in edges] + [float(envelope[-1])]
-if len(levels) < 2 or abs(levels[0] - 0.9) > 1e-3:
-    raise phase.MeasurementError(f"expected envelope steps from 0.9 V, found {levels}")
+if len(levels) != len(LEVELS) or not np.allclose(levels, LEVELS, atol=1e-3):
+    raise phase.MeasurementError(f"expected envelope steps {LEVELS}, found {levels}")
 
 # Fit output and input over the last cycles of each plateau
-phases = []
+phases, powers = [], []
 for end, level in zip(ends, levels):
     output = phase.fit(time, waves["v(out)"], frequency, CYCLES, end)
     source = phase.fit(time, reference, frequency, CYCLES, end)
     phases.append(phase.phase_difference(output, source))
-    print(f"envelope {level:.2f} V: {phase.power_dbm(output):6.2f} dBm, phase {phases[-1]:7.2f} deg")
-measure.report(spread_deg=phase.spread(phases, reference=phases[0]))
+    powers.append(phase.power_dbm(output))
+    print(f"envelope {level:.2f} V: {powers[-1]:6.2f} dBm, phase {phases[-1]:7.2f} deg")
+measure.report(spread_deg=phase.spread(phases[:-1], reference=phases[0]), feedthrough_db=powers[-1] - powers[0])

@@ -2,7 +2,7 @@ swale pout: output power, efficiency and stress at 8.4 GHz
 .include ../circuit/swale_pa.spice
 
 * 0 dBm available in total, 0.5 mW from each 50 ohm leg
-.param fin=8.4e9 vleg=0.4472
+.param fin=8.4e9 vleg=0.4472 tstop=6n
 
 * Input legs
 vsrcp srcp 0 dc 0 sin(0 {vleg} {fin} 0 0 0)
@@ -20,12 +20,16 @@ rout out 0 50
 
 xpa inp inn out env vdd 0 swale_pa
 
+.tran 1p {tstop} 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(srcp) v(srcn) v(envsrc) i(venv) i(vdd) v(vdd) v(xpa.dp) v(xpa.dn) v(xpa.gp) v(xpa.gn) v(xpa.xquad.xgp) v(xpa.xquad.xgn) v(xpa.xquad.xsp) v(xpa.xquad.xsn) v(env) v(xpa.xload.ba) v(xpa.xload.bb) v(xpa.xload.xfeedp.mid) v(xpa.xload.xfeedn.mid) v(xpa.xload.xarmp.mid) v(xpa.xload.xarmn.mid)
-tran 1p 6n 0 1p
-wrdata pout.dat v(out) v(srcp) v(srcn) v(envsrc) i(venv) i(vdd) v(vdd) v(xpa.dp) v(xpa.dn) v(xpa.gp) v(xpa.gn) v(xpa.xquad.xgp) v(xpa.xquad.xgn) v(xpa.xquad.xsp) v(xpa.xquad.xsn) v(env) v(xpa.xload.ba) v(xpa.xload.bb) v(xpa.xload.xfeedp.mid) v(xpa.xload.xfeedn.mid) v(xpa.xload.xarmp.mid) v(xpa.xload.xarmn.mid)
+save v(out) v(envsrc) i(venv) v(vdd) i(vdd)
+save v(xpa.dp) v(xpa.dn) v(xpa.gp) v(xpa.gn) v(xpa.xquad.xgp) v(xpa.xquad.xgn) v(xpa.xquad.xsp) v(xpa.xquad.xsn)
+save l.xpa.xload.xfeedp.lcoil#branch @r.xpa.xload.xfeedp.rshunt[i] l.xpa.xload.xarmp.lcoil#branch @r.xpa.xload.xarmp.rshunt[i]
+save l.xpa.xload.xfeedn.lcoil#branch @r.xpa.xload.xfeedn.rshunt[i] l.xpa.xload.xarmn.lcoil#branch @r.xpa.xload.xarmn.rshunt[i]
+run
+wrdata pout.dat v(out) v(envsrc) i(venv) v(vdd) i(vdd) v(xpa.dp) v(xpa.dn) v(xpa.gp) v(xpa.gn) v(xpa.xquad.xgp) v(xpa.xquad.xgn) v(xpa.xquad.xsp) v(xpa.xquad.xsn) l.xpa.xload.xfeedp.lcoil#branch @r.xpa.xload.xfeedp.rshunt[i] l.xpa.xload.xarmp.lcoil#branch @r.xpa.xload.xarmp.rshunt[i] l.xpa.xload.xfeedn.lcoil#branch @r.xpa.xload.xfeedn.rshunt[i] l.xpa.xload.xarmn.lcoil#branch @r.xpa.xload.xarmn.rshunt[i]
 rusage time
 .endc
 .end

@@ -3,24 +3,22 @@
 import itertools
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import netlist, phase
+from . import phase
 
 F0 = 8.4e9
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "": 1.0}
 
-
-def number(word):
-    """Value of a SPICE number such as 0.66n."""
-    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", word.strip().lower())
-    if not match:
-        raise phase.MeasurementError(f"can't read {word!r} as a number")
-    return float(match[1]) * UNITS[match[2] or ""]
+# Quad devices by terminal nets (d, g, s, b), named inside the swale_pa instance
+QUAD_DEVICES = {
+    "xinjp": ("dp", "gp", "0", "0"),
+    "xinjn": ("dn", "gn", "0", "0"),
+    "xcrsp": ("dp", "xquad.xgp", "xquad.xsp", "0"),
+    "xcrsn": ("dn", "xquad.xgn", "xquad.xsn", "0"),
+}
 
 
 def run_folder():
@@ -36,10 +34,24 @@ def condition(name, default):
     return float(os.environ.get(f"SIGNOFF_{name.upper()}", default))
 
 
+def within(prefix, net):
+    """Name of a net inside an instance, with ground left as it is."""
+    return net if net == "0" else f"{prefix}.{net}"
+
+
+def quad_devices(prefix="xpa"):
+    """(name, terminal nets) of every quad device, the nets named as the bench sees them."""
+    return [(name, tuple(within(prefix, net) for net in nets)) for name, nets in QUAD_DEVICES.items()]
+
+
 def node(waves, net):
-    """Voltage of a top-level net, zero for ground."""
-    name = netlist.vector(net)
-    return np.zeros_like(waves.time) if name is None else waves[name]
+    """Voltage of a net, zero for ground."""
+    return np.zeros_like(waves.time) if net == "0" else waves[f"v({net})"]
+
+
+def coil_current(waves, coil):
+    """Current from terminal a to terminal b of a coil instance, from its inductor and shunt resistor."""
+    return waves[f"l.{coil}.lcoil#branch"] + waves[f"@r.{coil}.rshunt[i]"]
 
 
 def pair_stress(waves, devices, start=None):
@@ -54,19 +66,6 @@ def pair_stress(waves, devices, start=None):
     if worst is None:
         raise phase.MeasurementError("no devices to take the terminal-pair voltage of")
     return worst, where
-
-
-def coil_current(waves, scope, block, coil):
-    """Current from terminal a to terminal b of a coil instance, from its inner node and the coil model."""
-    found = [one for one in scope.cell(block).instances if one.name == coil and one.model == "coil"]
-    if len(found) != 1:
-        raise phase.MeasurementError(f"{block} has no coil {coil}")
-    inductance = number(found[0].parameters["l"])
-    series = 2 * math.pi * F0 * inductance / 30
-    shunt = 15 * 2 * math.pi * F0 * inductance
-    a, b = (node(waves, scope.net(block, net)) for net in found[0].nodes)
-    middle = waves[f"v({scope.net(block, coil + '.mid')})"]
-    return (middle - b) / series + (a - b) / shunt
 
 
 def mean_over(time, values, tone):
@@ -91,3 +90,43 @@ def report(**figures):
         if not math.isfinite(value):
             raise phase.MeasurementError(f"{name} is not finite")
         print(f"{name} = {value:.6g}")
+
+
+def switching(time, gate, drain, threshold, tone):
+    """Drain voltage at the gate's rising crossings of threshold, as a share of the drain peak, and the gate's duty.
+
+    Both are taken over the tone's whole cycles. The drain share is the mean over the crossings.
+    """
+    points = 16 * tone.cycles * phase.POINTS_PER_CYCLE
+    grid, gate_samples = phase.resample(time, gate, tone.start, tone.stop, points)
+    _, drain_samples = phase.resample(time, drain, tone.start, tone.stop, points)
+    above = gate_samples > threshold
+    rising = np.flatnonzero(~above[:-1] & above[1:])
+    if rising.size == 0:
+        raise phase.MeasurementError(f"the gate never rises through {threshold:.3g} V between {tone.start:.6g} and {tone.stop:.6g} s")
+    share = (threshold - gate_samples[rising]) / (gate_samples[rising + 1] - gate_samples[rising])
+    at_turn_on = drain_samples[rising] + share * (drain_samples[rising + 1] - drain_samples[rising])
+    return float(np.mean(at_turn_on) / np.max(drain_samples)), float(np.mean(above))
+
+
+def loop_gain(frequency, g_on, b_on, g_off):
+    """Loop gain 1 - G_on / G_off of a cross-coupled pair from the odd-mode admittance with the pair on and off.
+
+    Returns the gain at every frequency and a list of (frequency, gain) at each rising zero crossing
+    of the susceptance with the pair on, which is where the stage can oscillate.
+    """
+    frequency, g_on, b_on, g_off = (np.asarray(values, dtype=float) for values in (frequency, g_on, b_on, g_off))
+    if not (frequency.ndim == 1 and frequency.size >= 3 and g_on.shape == b_on.shape == g_off.shape == frequency.shape):
+        raise phase.MeasurementError("loop gain needs equal sweeps of frequency, G_on, B_on and G_off")
+    if not np.all(np.diff(frequency) > 0):
+        raise phase.MeasurementError("the frequency sweep does not increase")
+    if not np.all(g_off > 0):
+        raise phase.MeasurementError("the tank with the pair off has a conductance that is not positive")
+    gain = 1 - g_on / g_off
+    rising = np.flatnonzero((b_on[:-1] < 0) & (b_on[1:] >= 0))
+    crossings = []
+    for index in rising:
+        share = -b_on[index] / (b_on[index + 1] - b_on[index])
+        crossings.append((float(frequency[index] + share * (frequency[index + 1] - frequency[index])),
+                          float(gain[index] + share * (gain[index + 1] - gain[index]))))
+    return gain, crossings

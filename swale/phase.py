@@ -53,8 +53,11 @@ class Tone:
     drift: float
 
 
-def read(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read(path, axis="time"):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    The first column is the sweep, time for a transient run and frequency for an .ac run.
+    """
     path = Path(path)
     try:
         text = path.read_text()
@@ -66,8 +69,8 @@ def read(path):
     if not lines or not lines[0].split():
         raise MeasurementError(f"{path}: empty file, expected a header of vector names")
     names = lines[0].split()
-    if names[0] != "time":
-        raise MeasurementError(f"{path}: first column is {names[0]!r}, expected 'time' from a transient run")
+    if names[0] != axis:
+        raise MeasurementError(f"{path}: first column is {names[0]!r}, expected {axis!r}")
     if len(set(names)) != len(names):
         raise MeasurementError(f"{path}: repeated vector names in the header; write with 'set wr_singlescale'")
     if len(lines) < 3:
@@ -96,7 +99,7 @@ def read(path):
     time = table[:, 0]
     backward = np.flatnonzero(np.diff(time) <= 0)
     if backward.size:
-        raise MeasurementError(f"{path}, line {backward[0] + 3}: time does not increase")
+        raise MeasurementError(f"{path}, line {backward[0] + 3}: {axis} does not increase")
 
     vectors = {name: table[:, column] for column, name in enumerate(names[1:], start=1)}
     return Waveform(path, time, vectors)

@@ -6,14 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from swale import measure, netlist, phase
+from swale import measure, phase
 
-CASES = Path(__file__).parent / "cases" / "mini"
 F0 = 8.4e9
-
-
-def scope():
-    return netlist.Scope(CASES / "mini_bench.sp", top="mini_top", folder=CASES)
 
 
 def waves(time, **vectors):
@@ -25,55 +20,40 @@ def tone(cycles=20, points=64):
     return time, phase.fit(time, np.sin(2 * np.pi * F0 * time), F0, cycles)
 
 
-def test_number():
-    assert measure.number("0.66n") == pytest.approx(0.66e-9)
-    assert measure.number("2meg") == pytest.approx(2e6)
-    assert measure.number("15") == 15
-    with pytest.raises(phase.MeasurementError):
-        measure.number("1.5x")
-
-
-def test_scope_maps_ports_and_inner_nets():
-    found = dict(scope().devices("mini_block", "sg13_hv_nmos"))
-    assert found["xm1"] == ["xdut.drain", "in", "xdut.xblock.s", "0"]
-    assert found["xm2"] == ["xdut.drain", "in", "0", "0"]
-    assert scope().net("mini_load", "xfeed.mid") == "xdut.xload.xfeed.mid"
-
-
-def test_scope_refuses_unknown_block():
-    with pytest.raises(netlist.NetlistError):
-        scope().devices("no_such_block", "sg13_hv_nmos")
-    with pytest.raises(netlist.NetlistError):
-        netlist.Scope(CASES / "mini_bench.sp", top="no_such_top", folder=CASES)
+def test_quad_devices_are_named_inside_the_instance():
+    found = dict(measure.quad_devices("xpa"))
+    assert found["xcrsp"] == ("xpa.dp", "xpa.xquad.xgp", "xpa.xquad.xsp", "0")
+    assert found["xinjn"] == ("xpa.dn", "xpa.gn", "0", "0")
+    assert dict(measure.quad_devices("top"))["xinjp"][0] == "top.dp"
 
 
 def test_pair_stress_finds_the_worst_pair_either_way():
     time = np.linspace(0, 1e-9, 11)
     drain = 2.5 * np.sin(np.linspace(0, np.pi, 11))
-    gate = -0.4 * np.ones(11)
-    record = waves(time, **{"xdut.drain": drain, "in": gate, "xdut.xblock.s": 0.1 * np.ones(11)})
-    devices = scope().devices("mini_block", "sg13_hv_nmos")
+    record = waves(time, **{"x.dp": drain, "x.gp": np.full(11, -0.4), "x.dn": 0.5 * drain,
+                            "x.gn": np.full(11, 0.2), "x.xquad.xgp": np.zeros(11), "x.xquad.xgn": np.zeros(11),
+                            "x.xquad.xsp": np.full(11, 0.1), "x.xquad.xsn": np.zeros(11)})
+    devices = measure.quad_devices("x")
     worst, where = measure.pair_stress(record, devices)
     assert worst == pytest.approx(2.9)
-    assert where.endswith("dg")
-    worst_reversed, _ = measure.pair_stress(record, devices[::-1])
-    assert worst_reversed == pytest.approx(2.9)
+    assert where == "xinjp dg"
+    worst_reversed, where_reversed = measure.pair_stress(record, devices[::-1])
+    assert (worst_reversed, where_reversed) == (pytest.approx(2.9), "xinjp dg")
 
 
 def test_pair_stress_fails_on_a_missing_node():
-    record = waves(np.linspace(0, 1e-9, 11), **{"xdut.drain": np.zeros(11)})
+    record = waves(np.linspace(0, 1e-9, 11), **{"x.dp": np.zeros(11)})
     with pytest.raises(phase.MeasurementError):
-        measure.pair_stress(record, scope().devices("mini_block", "sg13_hv_nmos"))
+        measure.pair_stress(record, measure.quad_devices("x"))
 
 
-def test_coil_current_from_inner_node():
+def test_coil_current_adds_inductor_and_shunt():
     time = np.linspace(0, 1e-9, 5)
-    inductance = 1e-9
-    series = 2 * math.pi * F0 * inductance / 30
-    shunt = 15 * 2 * math.pi * F0 * inductance
-    record = waves(time, **{"xdut.drain": np.full(5, 1.0), "env": np.full(5, 0.9), "xdut.xload.xfeed.mid": np.full(5, 0.95)})
-    current = measure.coil_current(record, scope(), "mini_load", "xfeed")
-    assert current == pytest.approx(np.full(5, 0.05 / series + 0.1 / shunt))
+    record = phase.Waveform(Path("synthetic"), time, {"l.x.xfeed.lcoil#branch": np.full(5, 2e-3),
+                                                      "@r.x.xfeed.rshunt[i]": np.full(5, -5e-4)})
+    assert measure.coil_current(record, "x.xfeed") == pytest.approx(np.full(5, 1.5e-3))
+    with pytest.raises(phase.MeasurementError):
+        measure.coil_current(record, "x.xarm")
 
 
 def test_ac_power_of_known_tone_and_sign():
@@ -108,7 +88,54 @@ def test_run_folder_needs_a_folder(monkeypatch):
 def test_pair_stress_window_leaves_out_the_start():
     time = np.linspace(0, 1e-9, 11)
     drain = np.where(time < 0.5e-9, 3.0, 1.0)
-    record = waves(time, **{"xdut.drain": drain, "in": np.zeros(11), "xdut.xblock.s": np.zeros(11)})
-    devices = scope().devices("mini_block", "sg13_hv_nmos")
+    nets = {net: np.zeros(11) for net in ("x.gp", "x.dn", "x.gn", "x.xquad.xgp", "x.xquad.xgn", "x.xquad.xsp", "x.xquad.xsn")}
+    record = waves(time, **nets, **{"x.dp": drain})
+    devices = measure.quad_devices("x")
     assert measure.pair_stress(record, devices)[0] == pytest.approx(3.0)
     assert measure.pair_stress(record, devices, start=0.5e-9)[0] == pytest.approx(1.0)
+
+
+def test_switching_reads_drain_at_turn_on_and_duty():
+    time, window = tone()
+    angle = 2 * np.pi * F0 * time
+    drain = 1.0 - np.cos(angle)
+    gate = 0.6 + 0.6 * np.cos(angle - np.radians(150))
+    share, duty = measure.switching(time, gate, drain, 0.7, window)
+    on = np.radians(150) - np.arccos(0.1 / 0.6)
+    assert share == pytest.approx((1 - np.cos(on)) / 2, abs=2e-3)
+    assert duty == pytest.approx(np.arccos(0.1 / 0.6) / np.pi, abs=2e-3)
+    late, _ = measure.switching(time, 0.6 + 0.6 * np.cos(angle - np.radians(260)), drain, 0.7, window)
+    assert late > 0.99 and share < 0.35
+
+
+def test_switching_fails_when_the_gate_never_turns_on():
+    time, window = tone()
+    with pytest.raises(phase.MeasurementError, match="never rises"):
+        measure.switching(time, np.full(time.size, 0.3), np.ones(time.size), 0.7, window)
+
+
+def test_loop_gain_of_a_tank_with_known_negative_conductance():
+    frequency = np.linspace(6e9, 11e9, 501)
+    capacitance, inductance, tank = 1e-12, 1 / ((2 * np.pi * 8.4e9) ** 2 * 1e-12), 5e-3
+    susceptance = 2 * np.pi * frequency * capacitance - 1 / (2 * np.pi * frequency * inductance)
+    for pair in (12e-3, 3e-3):
+        gain, crossings = measure.loop_gain(frequency, np.full(501, tank - pair), susceptance, np.full(501, tank))
+        assert gain == pytest.approx(np.full(501, pair / tank))
+        assert crossings == [(pytest.approx(8.4e9, rel=1e-4), pytest.approx(pair / tank))]
+
+
+def test_loop_gain_finds_only_rising_crossings():
+    frequency = np.linspace(1e9, 10e9, 10)
+    susceptance = np.array([-1, 1, 2, 1, -1, -2, 1, 2, 3, 4], dtype=float)
+    _, crossings = measure.loop_gain(frequency, np.zeros(10), susceptance, np.ones(10))
+    assert [round(where / 1e9, 3) for where, _ in crossings] == [1.5, 6.667]
+
+
+def test_loop_gain_refuses_a_garbled_sweep():
+    frequency = np.linspace(1e9, 10e9, 10)
+    with pytest.raises(phase.MeasurementError):
+        measure.loop_gain(frequency[::-1], np.zeros(10), np.zeros(10), np.ones(10))
+    with pytest.raises(phase.MeasurementError):
+        measure.loop_gain(frequency, np.zeros(10), np.zeros(10), np.zeros(10))
+    with pytest.raises(phase.MeasurementError):
+        measure.loop_gain(frequency, np.zeros(9), np.zeros(10), np.ones(10))
