@@ -28,22 +28,20 @@ xkick pg su vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 xcopyn vbn pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 xunit vbn vbn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* Injection-gate bias, 50 uA into an hv replica
-* The width of xrepq sets vbq: 16u gives 0.85 V at tt.
-xcopyq vbq pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ 50 uA, charges the driver's gate network in about 25 ns
-xrepq vbq vbq vss vss sg13_hv_nmos w=16u l=1u ng=4 $ 0.85 V at tt, the injection gate at threshold plus 0.15 V
+* Injection-gate bias, 50 uA into one injection unit
+xcopyq vbq pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ 50 uA
+xrepq vbq vbq vss vss sg13_hv_nmos w=10u l=0.45u ng=4 $ 0.77 V at tt, about 0.05 V over the injection unit's threshold
 
-* Cross-coupled gate bias, 100 uA into an hv replica
-* The width of xrepx sets vbx. It stays near 0.93 V at tt because the replica needs about
-* 1.02 V at ss_cold, where the 1.08 V rail leaves xcopyx only 60 mV.
-xcopyx vbx pg vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 100 uA, charges the 5 pF of coupling capacitors in about 50 ns
-xrepx vbx vbx vss vss sg13_hv_nmos w=20u l=1u ng=4 $ 0.93 V at tt, threshold plus 0.23 V
+* Cross-coupled gate bias, 100 uA a unit into five cross-coupled units
+* The replica is the pair's own unit, so the pair's idle current tracks it over the corners. Its
+* 5 mS keeps vbx stiff against the gates' charge after an envelope step.
+xcopyx vbx pg vdd vdd sg13_lv_pmos w=200u l=1u ng=40 $ 500 uA
+xrepx vbx vbx vss vss sg13_hv_nmos w=10u l=0.45u ng=4 m=5 $ 0.84 V at tt, 0.90 V at ss_cold
 
 * Decoupling, 0.5 pF each
-* Small enough that the outputs settle within about 20 ns of the rail.
 xcdecn vbn vss cap_cmim w=18.3u l=18.3u $ 0.5 pF
 xcdecq vbq vss cap_cmim w=18.3u l=18.3u $ 0.5 pF, 20 dB under the gate-bias resistors at 8.4 GHz
-xcdecx vbx vss cap_cmim w=18.3u l=18.3u $ 0.5 pF, as xcdecq
+xcdecx vbx vss cap_cmim w=18.3u l=18.3u $ 0.5 pF
 
 * Wire loads
 xcwng ng vss cparasitic c=3f
