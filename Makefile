@@ -3,7 +3,7 @@
 BENCHES = func pout lock ampm startup osc loopgain driver
 SIGNOFF = signoff/swale.toml
 
-.PHONY: all table test pytest signoff clean
+.PHONY: all table test pytest signoff crossings settle kick rsil-sweep mismatch-hot clean
 
 all: table
 
@@ -25,6 +25,22 @@ signoff:
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# Design runs outside CI, recorded in doc/
+crossings:
+	python3 design/crossings.py
+
+settle:
+	python3 design/settle.py
+
+kick:
+	python3 design/kick.py
+
+rsil-sweep:
+	python3 design/rsil_sweep.py
+
+mismatch-hot:
+	signoff sim $(SIGNOFF) ampm --corner ss_hot --samples 8
 
 clean:
 	rm -rf build

@@ -130,3 +130,35 @@ def loop_gain(frequency, g_on, b_on, g_off):
         crossings.append((float(frequency[index] + share * (frequency[index + 1] - frequency[index])),
                           float(gain[index] + share * (gain[index + 1] - gain[index]))))
     return gain, crossings
+
+
+def adler(frequencies, angles):
+    """Free-running frequency, lock range and phase offset from locking angles at three or more input frequencies.
+
+    Adler's equation with a fixed offset, sin(angle - offset) = (f - f_free) / f_L, is linear in
+    f_free, f_L cos(offset) and f_L sin(offset), so it is solved by least squares.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    radians = np.radians(np.asarray(angles, dtype=float))
+    if frequencies.ndim != 1 or frequencies.size < 3 or radians.shape != frequencies.shape:
+        raise phase.MeasurementError("Adler's equation needs locking angles at three or more frequencies")
+    if not np.all(np.isfinite(radians)) or np.unique(frequencies).size != frequencies.size:
+        raise phase.MeasurementError("locking angles must be finite and taken at different frequencies")
+    basis = np.column_stack([np.ones_like(radians), np.sin(radians), -np.cos(radians)])
+    (free, cosine, sine), *_ = np.linalg.lstsq(basis, frequencies, rcond=None)
+    lock_range = math.hypot(cosine, sine)
+    if not lock_range > 0:
+        raise phase.MeasurementError("the locking angles do not change with frequency, so there is no lock range")
+    return float(free), float(lock_range), math.degrees(math.atan2(sine, cosine))
+
+
+def detuning_term(frequency, free_high, range_high, free_low, range_low):
+    """Change of the locking angle between two envelope levels, in degrees, for an input at frequency."""
+    angles = []
+    for free, lock_range in ((free_high, range_high), (free_low, range_low)):
+        ratio = (frequency - free) / lock_range
+        if abs(ratio) >= 1:
+            raise phase.MeasurementError(f"{frequency / 1e9:.4g} GHz lies outside the lock range of "
+                                         f"{free / 1e9:.4g} GHz +- {lock_range / 1e9:.4g} GHz")
+        angles.append(math.degrees(math.asin(ratio)))
+    return angles[0] - angles[1]

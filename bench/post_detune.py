@@ -1,0 +1,44 @@
+#!/usr/bin/env python3
+"""detune figures"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from swale import measure, phase  # noqa: E402
+
+STAGES = {"xpa3": 8.3e9, "xpa4": 8.4e9, "xpa5": 8.5e9}
+CYCLES = 20
+
+record = measure.run_folder() / "detune.dat"
+print(f"reading {record}")
+waves = phase.read(record)
+time, envelope = waves.time, waves["v(envsrc)"]
+
+# Find the end of each envelope plateau
+changing = np.abs(np.diff(envelope)) > 1e-6
+edges = np.flatnonzero(changing & ~np.r_[False, changing[:-1]])
+plateaus = {0.9: float(time[edges[0]]), 0.4: float(time[-1])} if edges.size == 1 else None
+if plateaus is None or abs(envelope[-1] - 0.4) > 1e-3 or abs(envelope[0] - 0.9) > 1e-3:
+    raise phase.MeasurementError("expected one envelope step from 0.9 V to 0.4 V")
+
+# Take the locking angle of each stage, drains against injection gates, on each plateau
+fits = {}
+for level, end in plateaus.items():
+    angles = []
+    for stage, frequency in STAGES.items():
+        drains = phase.fit(time, waves[f"v({stage}.dp)"] - waves[f"v({stage}.dn)"], frequency, CYCLES, end)
+        gates = phase.fit(time, waves[f"v({stage}.gp)"] - waves[f"v({stage}.gn)"], frequency, CYCLES, end)
+        angles.append(phase.wrap(phase.phase_difference(drains, gates) - 180))
+    fits[level] = measure.adler(list(STAGES.values()), angles)
+    free, lock_range, offset = fits[level]
+    print(f"envelope {level:.1f} V: angles {', '.join(f'{angle:.2f}' for angle in angles)} deg; "
+          f"f_free {free / 1e9:.4f} GHz, f_L {lock_range / 1e9:.4f} GHz, offset {offset:.2f} deg")
+
+term = measure.detuning_term(measure.F0, fits[0.9][0], fits[0.9][1], fits[0.4][0], fits[0.4][1])
+measure.report(free_09_ghz=fits[0.9][0] / 1e9, range_09_ghz=fits[0.9][1] / 1e9, free_04_ghz=fits[0.4][0] / 1e9,
+               range_04_ghz=fits[0.4][1] / 1e9, detune_deg=term)

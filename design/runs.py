@@ -1,0 +1,44 @@
+"""Design runs through signoff sim"""
+
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$", re.M)
+STEP = re.compile(r"^envelope (\d\.\d+) V: +(-?[\d.]+) dBm, phase +(-?[\d.]+) deg$", re.M)
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def sim(config, benches, corner, *options, root=ROOT):
+    """Run benches at one corner through signoff sim and return the folder of its runs."""
+    command = ["signoff", "sim", config, *benches, "--corner", corner, "--samples", "0", *options]
+    print(" ".join(command), flush=True)
+    done = subprocess.run(command, cwd=root, capture_output=True, text=True)
+    print(done.stdout.strip(), flush=True)
+    if done.returncode != 0:
+        raise RunError(f"signoff sim failed in {root}: {done.stderr.strip()}")
+    name = Path(config).stem
+    return Path(root) / "build" / "signoff" / f"{name}.sim.{'+'.join(benches)}" / "spec"
+
+
+def figures(folder):
+    """Figures printed by a bench's post script in one run folder, by name."""
+    log = Path(folder) / "post.log"
+    if not log.is_file():
+        raise RunError(f"{log}: no post log; the run failed or did not start")
+    found = {name: float(value) for name, value in FIGURE.findall(log.read_text())}
+    if not found:
+        raise RunError(f"{log}: no figures; see the log for the failure")
+    return found
+
+
+def steps(folder):
+    """(envelope, dBm, phase) of each ampm plateau from its post log."""
+    found = [tuple(float(field) for field in step) for step in STEP.findall((Path(folder) / "post.log").read_text())]
+    if not found:
+        raise RunError(f"{folder}: the ampm post log lists no envelope steps")
+    return found

@@ -1,0 +1,35 @@
+#!/usr/bin/env python3
+"""Settled readings: ampm and pout with every hold doubled"""
+
+import sys
+
+from runs import ROOT, figures, sim, steps
+
+CORNERS = sys.argv[1:] or ["tt", "ss_hot", "ss_cold", "ff_cold"]
+PHASE_BOUND = 0.3
+POWER_BOUND = 0.05
+
+ampm = sim("signoff/swale.toml", ["ampm"], ",".join(CORNERS), "--at", "hold=6n,12n")
+pout = sim("signoff/swale.toml", ["pout"], ",".join(CORNERS), "--at", "tstop=6n,12n")
+
+rows, worst_phase, worst_power = [], 0.0, 0.0
+for corner in CORNERS:
+
+    # Compare each envelope step
+    short, long = steps(ampm / "ampm" / f"{corner}_hold_6n"), steps(ampm / "ampm" / f"{corner}_hold_12n")
+    for (level, _, first), (_, _, second) in zip(short, long):
+        move = abs((second - first + 180) % 360 - 180)
+        worst_phase = max(worst_phase, move)
+        rows.append(f"{corner},ampm phase at {level:.1f} V,{first:.2f} deg,{second:.2f} deg,{move:.2f} deg")
+
+    # Compare the output power
+    first = figures(pout / "pout" / f"{corner}_tstop_6n")["pout_dbm"]
+    second = figures(pout / "pout" / f"{corner}_tstop_12n")["pout_dbm"]
+    worst_power = max(worst_power, abs(second - first))
+    rows.append(f"{corner},pout,{first:.3f} dBm,{second:.3f} dBm,{abs(second - first):.3f} dB")
+
+lines = ["Corner,Reading,Holds as in CI,Holds doubled,Move", *rows]
+(ROOT / "doc" / "settling.csv").write_text("\n".join(lines) + "\n")
+print("\n".join(lines))
+print(f"largest phase move {worst_phase:.2f} deg (bound {PHASE_BOUND}), power move {worst_power:.3f} dB (bound {POWER_BOUND})")
+sys.exit(0 if worst_phase < PHASE_BOUND and worst_power < POWER_BOUND else 1)
