@@ -26,9 +26,9 @@ xpa inp inn out env vdd 0 swale_pa
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(srcp) v(srcn) v(envsrc)
+save v(out) v(srcp) v(srcn) v(envsrc) v(xpa.vbx) v(xpa.vbq) v(xpa.vbn) v(xpa.gp) v(xpa.gn) v(xpa.xquad.xgp) v(xpa.xquad.xgn)
 run
-wrdata ampm.dat v(out) v(srcp) v(srcn) v(envsrc)
+wrdata ampm.dat v(out) v(srcp) v(srcn) v(envsrc) v(xpa.vbx) v(xpa.vbq) v(xpa.vbn) v(xpa.gp) v(xpa.gn) v(xpa.xquad.xgp) v(xpa.xquad.xgn)
 rusage time
 .endc
 .end

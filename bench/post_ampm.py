@@ -13,6 +13,7 @@ from swale import measure, phase  # noqa: E402
 
 CYCLES = 20
 LEVELS = (0.9, 0.8, 0.7, 0.6, 0.5, 0.4, 0.0)
+BIAS_NODES = ("xpa.vbx", "xpa.vbq", "xpa.vbn", "xpa.gp", "xpa.gn", "xpa.xquad.xgp", "xpa.xquad.xgn")
 
 frequency = measure.condition("fin", measure.F0)
 record = measure.run_folder() / "ampm.dat"
@@ -37,4 +38,14 @@ for end, level in zip(ends, levels):
     phases.append(phase.phase_difference(output, source))
     powers.append(phase.power_dbm(output))
     print(f"envelope {level:.2f} V: {powers[-1]:6.2f} dBm, phase {phases[-1]:7.2f} deg")
-measure.report(spread_deg=phase.spread(phases[:-1], reference=phases[0]), feedthrough_db=powers[-1] - powers[0])
+# Take the slowest bias node after each step
+starts = [float(time[0])] + ends[:-1]
+slowest, where = 0.0, "none"
+for start, end, level in zip(starts, ends, levels):
+    for net in BIAS_NODES:
+        tau = measure.time_constant(time, measure.node(waves, net), frequency, start, end)
+        if tau > slowest:
+            slowest, where = tau, f"{net} after the step to {level:.1f} V"
+print(f"slowest bias node: {where}")
+
+measure.report(bias_tau_ns=1e9 * slowest, spread_deg=phase.spread(phases[:-1], reference=phases[0]), feedthrough_db=powers[-1] - powers[0])

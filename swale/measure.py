@@ -162,3 +162,21 @@ def detuning_term(frequency, free_high, range_high, free_low, range_low):
                                          f"{free / 1e9:.4g} GHz +- {lock_range / 1e9:.4g} GHz")
         angles.append(math.degrees(math.asin(ratio)))
     return angles[0] - angles[1]
+
+
+def time_constant(time, values, frequency, start, end, floor=1e-3):
+    """Time for the per-cycle mean of a node to come within 1/e of its final value after start.
+
+    The final value is the mean of the last 20 cycles before end. A node that never strays from it by
+    more than floor (volts) has no time constant and reads zero.
+    """
+    cycles = math.floor((end - start) * frequency)
+    if cycles < 40:
+        raise phase.MeasurementError(f"{cycles} cycles from {start:.6g} to {end:.6g} s, too few to take a time constant")
+    grid, samples = phase.resample(time, values, end - cycles / frequency, end, cycles * phase.POINTS_PER_CYCLE)
+    means = samples.reshape(cycles, phase.POINTS_PER_CYCLE).mean(axis=1)
+    deviation = np.abs(means - means[-20:].mean())
+    if deviation.max() <= floor:
+        return 0.0
+    outside = np.flatnonzero(deviation > deviation.max() / math.e)
+    return float((outside[-1] + 1) / frequency)

@@ -175,3 +175,23 @@ def test_detuning_term_of_the_plan_case():
     assert measure.detuning_term(8.4e9, 8.55e9, 0.6e9, 8.5e9, 1.35e9) == pytest.approx(-term, abs=1e-9)
     with pytest.raises(phase.MeasurementError):
         measure.detuning_term(8.4e9, 7.7e9, 0.6e9, 8.3e9, 1.35e9)
+
+
+@pytest.mark.parametrize("tau", [1e-9, 3e-9])
+def test_time_constant_of_a_known_decay(tau):
+    time = np.linspace(0, 24e-9, 24001)
+    values = 0.8 + 0.05 * np.exp(-time / tau) + 0.3 * np.sin(2 * np.pi * F0 * time)
+    assert measure.time_constant(time, values, F0, 0.0, 24e-9) == pytest.approx(tau, abs=1 / F0)
+    falling = 0.8 - 0.05 * np.exp(-time / tau) + 0.3 * np.sin(2 * np.pi * F0 * time)
+    assert measure.time_constant(time, falling, F0, 0.0, 24e-9) == pytest.approx(tau, abs=1 / F0)
+
+
+def test_time_constant_of_a_still_node_is_zero():
+    time = np.linspace(0, 10e-9, 10001)
+    assert measure.time_constant(time, 0.8 + 0.3 * np.sin(2 * np.pi * F0 * time), F0, 0.0, 10e-9) == 0.0
+
+
+def test_time_constant_needs_enough_cycles():
+    time = np.linspace(0, 10e-9, 10001)
+    with pytest.raises(phase.MeasurementError):
+        measure.time_constant(time, np.zeros(time.size), F0, 6e-9, 10e-9)
