@@ -26,14 +26,14 @@ plateaus = {0.9: float(time[edges[0]]), 0.4: float(time[-1])} if edges.size == 1
 if plateaus is None or abs(envelope[-1] - 0.4) > 1e-3 or abs(envelope[0] - 0.9) > 1e-3:
     raise phase.MeasurementError("expected one envelope step from 0.9 V to 0.4 V")
 
-# Take the locking angle of each stage, drains against injection gates, on each plateau
+# Take the locking angle of each stage, injection against drains as in the lock bench, on each plateau
 fits = {}
 for level, end in plateaus.items():
     angles = []
     for stage, frequency in STAGES.items():
         drains = phase.fit(time, waves[f"v({stage}.dp)"] - waves[f"v({stage}.dn)"], frequency, CYCLES, end)
         gates = phase.fit(time, waves[f"v({stage}.gp)"] - waves[f"v({stage}.gn)"], frequency, CYCLES, end)
-        angles.append(phase.wrap(phase.phase_difference(drains, gates) - 180))
+        angles.append(phase.wrap(phase.phase_difference(gates, drains) + 180))
     fits[level] = measure.adler(list(STAGES.values()), angles)
     free, lock_range, offset = fits[level]
     print(f"envelope {level:.1f} V: angles {', '.join(f'{angle:.2f}' for angle in angles)} deg; "

@@ -19,11 +19,12 @@ time = waves.time
 reference = waves["v(srcp)"] - waves["v(srcn)"]
 phases = phase.cycle_phases(time, waves["v(out)"], reference, frequency, cycles=20)
 
-# Take the locking angle of the drains against the injection gates
-# The injection current is in phase with the oscillator when the gate peaks at the drain's minimum.
+# Take the locking angle of the injection against the drains
+# A gate pulls its own drain down, so the injection current is in phase with the drains when the
+# gates lead them by 180 degrees. The angle rises with the input frequency.
 drains = phase.fit(time, waves["v(xpa.dp)"] - waves["v(xpa.dn)"], frequency, cycles=20)
 gates = phase.fit(time, waves["v(xpa.gp)"] - waves["v(xpa.gn)"], frequency, cycles=20)
-angle = phase.wrap(phase.phase_difference(drains, gates) - 180)
+angle = phase.wrap(phase.phase_difference(gates, drains) + 180)
 
 vpair, where = measure.pair_stress(waves, measure.quad_devices("xpa"))
 print(f"largest quad terminal pair: {where}")
