@@ -2,55 +2,54 @@
 .include coil.spice
 .subckt swale_driver inp inn gp gn vbn vbq vdd vss
 
-* Input match, leg p
-xcinp inp ngatep cap_cmim w=12.41u l=12.41u $ 231 fF series arm, brings the 190 ohm gate node to 50 ohm
-xlinp ngatep inmid coil l=0.353n $ shunt arm, tunes out the 0.85 pF of both gates and feeds vbn to the nmos
+* Input termination and divider, leg p
+xrtp inp vss vss rppd w=5u l=1.48u $ 90 ohm, with the coil and divider losses gives 50 ohm at inp
+xlinp inp vss coil l=0.61n $ tunes out the divider branch at 8.4 GHz
+xcsp inp ngatep cap_cmim w=24u l=24u $ 864 fF, puts about half of the input on the gates
+xrnbp ngatep vbn vss rppd w=1u l=1.3u $ 400 ohm, 1.2 ns with the 3 pF it charges
 
 * Push-pull stage, leg p
-xmnp drainp ngatep vss vss sg13_lv_nmos w=180u l=0.13u ng=90 $ 90 copies of the 2 um unit, 4.5 mA idle
-xcpgp ngatep pgatep cap_cmim w=44.72u l=44.72u $ 3 pF, passes 0.8 of the drive to the pmos gate
-xrpgp pgatep drainmid vss rppd w=0.5u l=3.58u $ 2 kohm, holds the pmos at the drain level so it carries the nmos current
-xmpp drainp pgatep vdd vdd sg13_lv_pmos w=360u l=0.13u ng=180 $ twice the nmos, so the drain swings about equally to both rails
-xldrp drainp drainmid coil l=0.5n $ tunes out the drain capacitance at 8.4 GHz
+xmnp drainp ngatep vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=50 $ 50 copies of the bias unit, 2.5 mA at tt
+xcpgp ngatep pgatep cap_cmim w=37u l=37u $ 2 pF, passes 0.6 of the nmos gate swing to the pmos
+xrpgp pgatep drainp vss rppd w=1u l=3.2u $ 900 ohm, holds the pmos gate at the drain level
+xmpp drainp pgatep vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=50 $ wide, because its gm varies less over the corners than the nmos
 
-* Step-up to the injection gate, leg p
-xcstp gp drainp cap_cmim w=17.61u l=17.61u $ 465 fF series arm and DC block
-xlgtp gp gatemid coil l=0.395n $ shunt arm, steps the 0.5 V drain swing up 1.75 times onto the 0.6 pF gate
+* Tapped-capacitor step-up onto the injection gate, leg p
+xcstp gp drainp cap_cmim w=18.3u l=18.3u $ 500 fF, steps the drain swing up 1.7 times against the drain capacitance
+xlgtp gp gatemid coil l=0.6n $ the only coil on the gate, tunes it out with the step-up at 8.4 GHz
 
-* Input match, leg n
-xcinn inn ngaten cap_cmim w=12.41u l=12.41u $ mirror of xcinp
-xlinn ngaten inmid coil l=0.353n $ mirror of xlinp
+* Input termination and divider, leg n
+xrtn inn vss vss rppd w=5u l=1.48u $ mirror of xrtp
+xlinn inn vss coil l=0.61n $ mirror of xlinp
+xcsn inn ngaten cap_cmim w=24u l=24u $ mirror of xcsp
+xrnbn ngaten vbn vss rppd w=1u l=1.3u $ mirror of xrnbp
 
 * Push-pull stage, leg n
-xmnn drainn ngaten vss vss sg13_lv_nmos w=180u l=0.13u ng=90 $ mirror of xmnp
-xcpgn ngaten pgaten cap_cmim w=44.72u l=44.72u $ mirror of xcpgp
-xrpgn pgaten drainmid vss rppd w=0.5u l=3.58u $ mirror of xrpgp
-xmpn drainn pgaten vdd vdd sg13_lv_pmos w=360u l=0.13u ng=180 $ mirror of xmpp
-xldrn drainn drainmid coil l=0.5n $ mirror of xldrp
+xmnn drainn ngaten vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=50 $ mirror of xmnp
+xcpgn ngaten pgaten cap_cmim w=37u l=37u $ mirror of xcpgp
+xrpgn pgaten drainn vss rppd w=1u l=3.2u $ mirror of xrpgp
+xmpn drainn pgaten vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=50 $ mirror of xmpp
 
-* Step-up to the injection gate, leg n
-xcstn gn drainn cap_cmim w=17.61u l=17.61u $ mirror of xcstp
-xlgtn gn gatemid coil l=0.395n $ mirror of xlgtp
+* Tapped-capacitor step-up onto the injection gate, leg n
+xcstn gn drainn cap_cmim w=18.3u l=18.3u $ mirror of xcstp
+xlgtn gn gatemid coil l=0.6n $ mirror of xlgtp
 
-* Bias and centre taps
-* The gate centre tap is sized as a series trap at 16.8 GHz with the two gate coils. It shorts
-* the second harmonic of the nonlinear hv gates, which otherwise deepens the low point of the gate.
-xrinb vbn inmid vss rppd w=0.5u l=3.58u $ 2 kohm, keeps the input out of vbn
-xcinm inmid vss cap_cmim w=18.26u l=18.26u $ 0.5 pF, grounds the common mode of the input coils
-xrgtb vbq gatemid vss rppd w=0.5u l=3.58u $ 2 kohm, keeps the gate swing out of vbq
-xcgtm gatemid vss cap_cmim w=17.42u l=17.42u $ 455 fF, 16.8 GHz trap with the gate coils in parallel
-xcdrm drainmid vss cap_cmim w=25.82u l=25.82u $ 1 pF, grounds the common mode of the drain coils
+* Gate centre tap
+* The trap shorts the common-mode second harmonic of the hv gates, which otherwise deepens
+* the gate low point. It carries no odd-mode signal, so it adds no resonance to the gate drive.
+xrgtb vbq gatemid vss rppd w=2u l=2u $ 290 ohm, small because vbq itself is a 2 kohm source
+xcgtm gatemid vss cap_cmim w=14.1u l=14.1u $ 300 fF, 16.8 GHz series trap with the gate coils in parallel
 
 * Wire loads and MIM bottom plates
+xcwinp inp vss cparasitic c=10f
+xcwinn inn vss cparasitic c=10f
 xcwngp ngatep vss cparasitic c=5f
 xcwngn ngaten vss cparasitic c=5f
-xcwpgp pgatep vss cparasitic c=33f
-xcwpgn pgaten vss cparasitic c=33f
-xcwdrp drainp vss cparasitic c=10f
-xcwdrn drainn vss cparasitic c=10f
+xcwpgp pgatep vss cparasitic c=25f
+xcwpgn pgaten vss cparasitic c=25f
+xcwdrp drainp vss cparasitic c=15f
+xcwdrn drainn vss cparasitic c=15f
 xcwgp gp vss cparasitic c=5f
 xcwgn gn vss cparasitic c=5f
-xcwinm inmid vss cparasitic c=3f
 xcwgtm gatemid vss cparasitic c=3f
-xcwdrm drainmid vss cparasitic c=5f
 .ends swale_driver
