@@ -3,9 +3,9 @@
 .subckt swale_driver inp inn gp gn vbn vbq vdd vss
 
 * Input termination and divider, leg p
-xrtp inp vss vss rppd w=5u l=1.48u $ 90 ohm, with the coil and divider losses gives 50 ohm at inp
-xlinp inp vss coil l=0.61n $ tunes out the divider branch at 8.4 GHz
-xcsp inp ngatep cap_cmim w=24u l=24u $ 864 fF, puts about half of the input on the gates
+xrtp inp vss vss rppd w=5u l=2.25u $ 130 ohm, with the coil and divider losses gives 50 ohm at inp
+xlinp inp vss coil l=0.64n $ tunes out the divider branch at 8.4 GHz
+xcsp inp ngatep cap_cmim w=23u l=23u $ 790 fF, puts 0.4 of the input on the gates, less where the lv gates are fast
 xrnbp ngatep vbn vss rppd w=1u l=1.3u $ 400 ohm, 1.2 ns with the 3 pF it charges
 
 * Push-pull stage, leg p
@@ -16,12 +16,12 @@ xmpp drainp pgatep vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=50 $ wide, because i
 
 * Tapped-capacitor step-up onto the injection gate, leg p
 xcstp gp drainp cap_cmim w=18.3u l=18.3u $ 500 fF, steps the drain swing up 1.7 times against the drain capacitance
-xlgtp gp gatemid coil l=0.6n $ the only coil on the gate, tunes it out with the step-up at 8.4 GHz
+xlgtp gp gatemid coil l=0.63n $ the only coil on the gate, tunes it out with the step-up at 8.4 GHz
 
 * Input termination and divider, leg n
-xrtn inn vss vss rppd w=5u l=1.48u $ mirror of xrtp
-xlinn inn vss coil l=0.61n $ mirror of xlinp
-xcsn inn ngaten cap_cmim w=24u l=24u $ mirror of xcsp
+xrtn inn vss vss rppd w=5u l=2.25u $ mirror of xrtp
+xlinn inn vss coil l=0.64n $ mirror of xlinp
+xcsn inn ngaten cap_cmim w=23u l=23u $ mirror of xcsp
 xrnbn ngaten vbn vss rppd w=1u l=1.3u $ mirror of xrnbp
 
 * Push-pull stage, leg n
@@ -32,7 +32,7 @@ xmpn drainn pgaten vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=50 $ mirror of xmpp
 
 * Tapped-capacitor step-up onto the injection gate, leg n
 xcstn gn drainn cap_cmim w=18.3u l=18.3u $ mirror of xcstp
-xlgtn gn gatemid coil l=0.6n $ mirror of xlgtp
+xlgtn gn gatemid coil l=0.63n $ mirror of xlgtp
 
 * Gate centre tap
 * The trap shorts the common-mode second harmonic of the hv gates, which otherwise deepens
