@@ -122,3 +122,43 @@ With the first load (80 ohm balun arms, 1 nH series arms, 0.64 nH feed) the stag
 13.7 %, since the output fell with the gate swing. A load retuned for more drain current
 (65 ohm arms, 0.8 nH series arms, 0.66 nH feed) gives 16.5 % at tt. At ss_hot the PAE is
 still 14.3 %.
+
+Gate network with two resonances
+--------------------------------
+
+The first driver had a tuned drain coil and a series-C, shunt-L step-up onto the gates,
+so the drain-to-gate transfer had a second peak near 6.3 GHz, which the injection pair
+fed back into the quad, and the stage oscillated at 6.31 GHz at ff_cold. The driver's
+output now has one coil a side, from the gate to the centre tap. The push-pull pair feeds
+its own drain, and a series capacitor from the drain to the gate forms a tapped-capacitor
+step-up against the drain capacitance, so the gate coil against the gate is the only
+odd-mode resonance.
+
+Negative input resistance of the driver
+---------------------------------------
+
+With the tapped-capacitor load and the old input match (a series capacitor and a shunt
+coil at the lv gates), the Miller feedback through the lv gate-drain capacitance gave the
+input a real part of -39 ohm at 8.4 GHz at tt, and the driver had about 14 times more
+gain than the gate swing needs. The input is now a 130 ohm termination and a shunt coil
+at ``inp`` with a series capacitor to the gates. The gates then see a capacitive source,
+and the excess input power is dropped in the termination.
+
+Gate swing spread over the corners
+----------------------------------
+
+The constant-gm bias units run from 31 uA (ss_cold) to 60 uA (ff_cold), and the gm of the
+short lv devices follows the current, so the nmos gm at ff_cold was 1.8 times that at
+ss_hot and the gate swing was 1.26 times higher, which took the ff_cold low point below
+0 V. Capacitive feedback from the drain to the lv gates and a differential shunt resistor
+across them both made the spread worse. A pmos twice as wide, whose gm moves less over
+the corners, and a gate coil set 5 % above the large-signal peak bring the spread to 1.12.
+
+Slow injection-gate bias under RF
+---------------------------------
+
+When the input turns on, the nonlinear hv gate capacitance draws about 25 fC from
+``vbq``, which has a source resistance of 1.9 kohm (2.5 kohm at ss_hot) and carries about
+2.6 pF of gate network. The gate DC level dips by about 10 mV and recovers with a time
+constant of about 6 ns. The driver's own resistors are kept under 2 ns (290 ohm at the
+gate centre tap), but a faster ``vbq`` needs a lower source resistance in the bias block.
