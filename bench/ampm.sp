@@ -2,7 +2,7 @@ swale ampm: output phase against envelope
 .include ../circuit/swale_pa.spice
 
 * 0 dBm available in total, 0.5 mW from each 50 ohm leg
-.param fin=8.4e9 vleg=0.4472 hold=6n edge=50p
+.param fin=8.4e9 vleg=0.4472 hold=12n edge=50p
 
 * Input legs
 vsrcp srcp 0 dc 0 sin(0 {vleg} {fin} 0 0 0)

@@ -2,7 +2,7 @@ swale detune: lock range and free-running frequency under injection, 0.9 V and 0
 .include ../circuit/swale_pa.spice
 
 * 0 dBm available in total, 0.5 mW from each 50 ohm leg
-.param vleg=0.4472 hold=6n edge=50p
+.param vleg=0.4472 hold=12n edge=50p
 
 * Three stages locked at 8.3, 8.4 and 8.5 GHz
 vsrcp3 srcp3 0 dc 0 sin(0 {vleg} 8.3e9 0 0 0)

@@ -2,7 +2,7 @@ swale pout: output power, efficiency and stress at 8.4 GHz
 .include ../circuit/swale_pa.spice
 
 * 0 dBm available in total, 0.5 mW from each 50 ohm leg
-.param fin=8.4e9 vleg=0.4472 tstop=6n
+.param fin=8.4e9 vleg=0.4472 tstop=10n
 
 * Input legs
 vsrcp srcp 0 dc 0 sin(0 {vleg} {fin} 0 0 0)

@@ -8,7 +8,7 @@ xloop2a pg ng ns vss sg13_lv_nmos w=2u l=0.13u ng=1
 xloop2b pg ng ns vss sg13_lv_nmos w=2u l=0.13u ng=1
 xloop2c pg ng ns vss sg13_lv_nmos w=2u l=0.13u ng=1
 xloop2d pg ng ns vss sg13_lv_nmos w=2u l=0.13u ng=1
-xrloop ns vss vss rppd w=1u l=7.5u $ 2.0 kohm, sets 50 uA in the unit
+xrloop ns vss vss rppd w=1u l=8.5u $ 2.2 kohm, sets 50 uA in the unit at tt
 xtop1 ng pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 xtop2 pg pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 
@@ -29,14 +29,14 @@ xcopyn vbn pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 xunit vbn vbn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * Injection-gate bias, 50 uA into one injection unit
-xcopyq vbq pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ 50 uA
-xrepq vbq vbq vss vss sg13_hv_nmos w=10u l=0.45u ng=4 $ 0.77 V at tt, about 0.05 V over the injection unit's threshold
+xcopyq vbq pg vdd vdd sg13_lv_pmos w=80u l=1u ng=16 $ 200 uA
+xrepq vbq vbq vss vss sg13_hv_nmos w=10u l=0.45u ng=4 m=4 $ 0.77 V at tt, about 0.05 V over the injection unit's threshold
 
-* Cross-coupled gate bias, 100 uA a unit into five cross-coupled units
+* Cross-coupled gate bias, 250 uA a unit into two cross-coupled units
 * The replica is the pair's own unit, so the pair's idle current tracks it over the corners. Its
 * 5 mS keeps vbx stiff against the gates' charge after an envelope step.
 xcopyx vbx pg vdd vdd sg13_lv_pmos w=200u l=1u ng=40 $ 500 uA
-xrepx vbx vbx vss vss sg13_hv_nmos w=10u l=0.45u ng=4 m=5 $ 0.84 V at tt, 0.90 V at ss_cold
+xrepx vbx vbx vss vss sg13_hv_nmos w=10u l=0.45u ng=4 m=2 $ 0.98 V at tt, 0.95 V at ss_cold, where the rail leaves xcopyx little headroom
 
 * Decoupling, 0.5 pF each
 xcdecn vbn vss cap_cmim w=18.3u l=18.3u $ 0.5 pF

@@ -9,22 +9,22 @@ CORNERS = sys.argv[1:] or ["tt", "ss_hot", "ss_cold", "ff_cold"]
 PHASE_BOUND = 0.3
 POWER_BOUND = 0.05
 
-ampm = sim("signoff/swale.toml", ["ampm"], ",".join(CORNERS), "--at", "hold=6n,12n")
-pout = sim("signoff/swale.toml", ["pout"], ",".join(CORNERS), "--at", "tstop=6n,12n")
+ampm = sim("signoff/swale.toml", ["ampm"], ",".join(CORNERS), "--at", "hold=12n,24n")
+pout = sim("signoff/swale.toml", ["pout"], ",".join(CORNERS), "--at", "tstop=10n,20n")
 
 rows, worst_phase, worst_power = [], 0.0, 0.0
 for corner in CORNERS:
 
     # Compare each envelope step
-    short, long = steps(ampm / "ampm" / f"{corner}_hold_6n"), steps(ampm / "ampm" / f"{corner}_hold_12n")
+    short, long = steps(ampm / "ampm" / f"{corner}_hold_12n"), steps(ampm / "ampm" / f"{corner}_hold_24n")
     for (level, _, first), (_, _, second) in zip(short, long):
         move = abs((second - first + 180) % 360 - 180)
         worst_phase = max(worst_phase, move)
         rows.append(f"{corner},ampm phase at {level:.1f} V,{first:.2f} deg,{second:.2f} deg,{move:.2f} deg")
 
     # Compare the output power
-    first = figures(pout / "pout" / f"{corner}_tstop_6n")["pout_dbm"]
-    second = figures(pout / "pout" / f"{corner}_tstop_12n")["pout_dbm"]
+    first = figures(pout / "pout" / f"{corner}_tstop_10n")["pout_dbm"]
+    second = figures(pout / "pout" / f"{corner}_tstop_20n")["pout_dbm"]
     worst_power = max(worst_power, abs(second - first))
     rows.append(f"{corner},pout,{first:.3f} dBm,{second:.3f} dBm,{abs(second - first):.3f} dB")
 
