@@ -1,4 +1,8 @@
 * swale power amplifier
+.include swale_bias.spice
+.include swale_driver.spice
+.include swale_quad.spice
+.include swale_load.spice
 
 .subckt swale_pa inp inn out env vdd vss
 xbias vdd vbn vbq vbx vss swale_bias
