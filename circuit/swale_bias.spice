@@ -24,21 +24,20 @@ xsense su ng vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpull su vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
 xkick pg su vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 
-* Driver unit, 50 uA
-xcopyn vbn pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4
-xunit vbn vbn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* Driver unit, four copies at 50 uA each
+xcopyn vbn pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4 m=4 $ 200 uA, so vbn is four times stiffer
+xunit vbn vbn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=4
 
-* Injection-gate bias, 50 uA into one injection unit
+* Injection-gate bias, 50 uA into each of four injection units
 xcopyq vbq pg vdd vdd sg13_lv_pmos w=80u l=1u ng=16 $ 200 uA
 xrepq vbq vbq vss vss sg13_hv_nmos w=10u l=0.45u ng=4 m=4 $ 0.77 V at tt, about 0.05 V over the injection unit's threshold
 
 * Cross-coupled gate bias, 250 uA a unit into two cross-coupled units
-* The replica is the pair's own unit, so the pair's idle current tracks it over the corners. Its
-* 5 mS keeps vbx stiff against the gates' charge after an envelope step.
+* The replica is the pair's own unit, so the pair's idle current tracks it over the corners.
 xcopyx vbx pg vdd vdd sg13_lv_pmos w=200u l=1u ng=40 $ 500 uA
-xrepx vbx vbx vss vss sg13_hv_nmos w=10u l=0.45u ng=4 m=2 $ 0.98 V at tt, 0.95 V at ss_cold, where the rail leaves xcopyx little headroom
+xrepx vbx vbx vss vss sg13_hv_nmos w=10u l=0.45u ng=4 m=2 $ 0.95 V at tt and ss_hot, 0.93 V at ss_cold, where the rail leaves xcopyx little headroom
 
-* Decoupling, 0.5 pF each
+* Decoupling
 xcdecn vbn vss cap_cmim w=18.3u l=18.3u $ 0.5 pF
 xcdecq vbq vss cap_cmim w=18.3u l=18.3u $ 0.5 pF, 20 dB under the gate-bias resistors at 8.4 GHz
 xcdecx vbx vss cap_cmim w=18.3u l=18.3u $ 0.5 pF
