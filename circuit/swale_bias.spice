@@ -8,9 +8,9 @@ xloop2a pg ng ns vss sg13_lv_nmos w=2u l=0.13u ng=1
 xloop2b pg ng ns vss sg13_lv_nmos w=2u l=0.13u ng=1
 xloop2c pg ng ns vss sg13_lv_nmos w=2u l=0.13u ng=1
 xloop2d pg ng ns vss sg13_lv_nmos w=2u l=0.13u ng=1
-xrloop ns vss vss rppd w=1u l=8.5u $ 2.2 kohm, sets 50 uA in the unit at tt
-xtop1 ng pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4
-xtop2 pg pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+xrloop ns vss vss rppd w=1u l=9.4u $ 2.45 kohm, sets 50 uA in the unit at tt
+xtop1 ng pg vdd vdd sg13_lv_pmos w=80u l=1u ng=16 $ wide, so every copy keeps its current with 0.12 V across it at the 1.08 V rail
+xtop2 pg pg vdd vdd sg13_lv_pmos w=80u l=1u ng=16
 
 * Mirror gate decoupled to vdd
 * The gate rides on vdd ripple, so the currents do not. On a fast ramp it also holds the loop off,
@@ -25,16 +25,16 @@ xpull su vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
 xkick pg su vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 
 * Driver unit, four copies at 50 uA each
-xcopyn vbn pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4 m=4 $ 200 uA, so vbn is four times stiffer
+xcopyn vbn pg vdd vdd sg13_lv_pmos w=80u l=1u ng=16 m=4 $ 200 uA, so vbn is four times stiffer
 xunit vbn vbn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=4
 
 * Injection-gate bias, 50 uA into each of four injection units
-xcopyq vbq pg vdd vdd sg13_lv_pmos w=80u l=1u ng=16 $ 200 uA
+xcopyq vbq pg vdd vdd sg13_lv_pmos w=80u l=1u ng=16 m=4 $ 200 uA
 xrepq vbq vbq vss vss sg13_hv_nmos w=10u l=0.45u ng=4 m=4 $ 0.77 V at tt, about 0.05 V over the injection unit's threshold
 
 * Cross-coupled gate bias, 250 uA a unit into two cross-coupled units
 * The replica is the pair's own unit, so the pair's idle current tracks it over the corners.
-xcopyx vbx pg vdd vdd sg13_lv_pmos w=200u l=1u ng=40 $ 500 uA
+xcopyx vbx pg vdd vdd sg13_lv_pmos w=80u l=1u ng=16 m=10 $ 500 uA
 xrepx vbx vbx vss vss sg13_hv_nmos w=10u l=0.45u ng=4 m=2 $ 0.95 V at tt and ss_hot, 0.93 V at ss_cold, where the rail leaves xcopyx little headroom
 
 * Decoupling
