@@ -57,8 +57,8 @@ Slow gate bias after an envelope step
 
 With 10 kohm gate-bias resistors, each envelope step moved the cross-coupled gate bias
 through the coupling capacitor, and the output amplitude was still creeping by more
-than 1 % two nanoseconds later. The resistors are now 2 kohm, which costs 0.04 dB of
-output power and brings the time constant to about 4 ns.
+than 1 % two nanoseconds later. The resistors were cut to 2 kohm, which cost 0.04 dB of
+output power and brought the time constant to about 4 ns (and later to 1 kohm, below).
 
 AM/PM read before the bias settled
 ----------------------------------
@@ -158,7 +158,87 @@ Slow injection-gate bias under RF
 ---------------------------------
 
 When the input turns on, the nonlinear hv gate capacitance draws about 25 fC from
-``vbq``, which has a source resistance of 1.9 kohm (2.5 kohm at ss_hot) and carries about
-2.6 pF of gate network. The gate DC level dips by about 10 mV and recovers with a time
-constant of about 6 ns. The driver's own resistors are kept under 2 ns (290 ohm at the
-gate centre tap), but a faster ``vbq`` needs a lower source resistance in the bias block.
+``vbq``, which had a source resistance of 1.9 kohm (2.5 kohm at ss_hot) and carried about
+2.6 pF of gate network. The gate DC level dipped by about 10 mV and recovered with a time
+constant of about 6 ns. The driver's own resistors are kept under 2 ns, and ``vbq`` now
+comes from a replica run at a higher current, so its source resistance is a fraction of
+that.
+
+Oscillator that cannot do the work
+----------------------------------
+
+The stage was rebalanced so that a stronger cross-coupled pair would carry the drain
+current and a small injection pair only set its phase. With these hv devices that does not
+work at 8.4 GHz. Their fT is 7 to 12 GHz, and every femtofarad that a wider pair adds to
+the tank costs coil loss at the same rate as it adds gm, so the loop gain is about
+(fT/f0) x Q x (1 - network efficiency), 1.1 to 1.6 at 2 dB of network loss. Three design
+points with a 400 to 550 um cross pair, a 300 to 400 um injection pair and a 0.63 V gate
+swing (schematic, tt, ``pout`` and ``loopgain``) gave 1.07 with 2.31 dB of loss and
+8.35 dBm, 1.26 with 2.63 dB and 8.22 dBm, and 1.45 with 2.98 dB and 7.85 dBm. Drain
+efficiency stayed near 42 %, because both pairs conducted in class AB against a nearly
+sinusoidal drain, and the stage stopped oscillating at ss_hot. The injection pair is
+therefore switched hard again (300 um a side, a gate swing of about 0.8 V), the cross
+pair is sized for self-oscillation, and the loop-gain budget of 2 stays open.
+
+AM/PM of a centred oscillator
+-----------------------------
+
+With the free-running frequency centred on 8.4 GHz and a weak injection, AM/PM over 0.4
+to 0.9 V was 30 to 50 degrees (schematic, tt). With no input, the free-running frequency
+falls by about 240 MHz from 0.9 V to 0.4 V, because the cross pair's capacitance rises
+near triode, and rsil from 0.5 to 8 ohm did not change that. The locking angle,
+asin((f_in - f_free) / f_L), stays constant when the detuning grows in step with the lock
+range, which rises about 2.25 times towards 0.4 V. The stage is therefore tuned with its
+free-running frequency below the input. On the extracted quad at tt, moving it from 8.28
+to 8.09 GHz took AM/PM from 18.0 to 10.0 degrees and the output from 8.55 to 8.21 dBm.
+The free-running window of the plan (8.4 GHz +- 150 MHz) and flat AM/PM exclude each
+other here, so the window stays open.
+
+Wiring on the drains
+--------------------
+
+The first drawing of the quad put 142 and 164 fF of wiring on the two drains, 62 fF between
+them and 83 to 102 fF from each drain to its own sources, and in the whole stage the
+oscillator's small-signal crossing fell from 8.58 to 7.78 GHz. The drains now run on
+upper metal in spines that share no channel with the other side or the sources, and the
+arrays are drawn in tiers that map onto themselves under a half turn with p and n
+swapped. Each drain carries 122 fF of wiring, of which about 60 fF is the devices' own
+strips and the capacitors' bottom plates, and the two sides agree within 0.4 fF.
+
+Extracted quad too slow to simulate
+-----------------------------------
+
+Magic's extraction of the quad holds every finger as its own device, 768 in all with the
+dummies, and ``pout`` on it took 136 s of analysis against 4 s on the schematic. The
+rows that name the extracted core would not fit in a CI run. ``layout/merge_fingers.py``
+folds the fingers back into the schematic's 10 um, four-finger units with their extracted
+junction areas, drops the shorted dummies and keeps every extracted capacitor, and signoff
+checks that this netlist matches the layout. The units carry the kit's gate resistance for
+a four-finger instance, which is higher than that of four separate fingers, so the merged
+quad is the pessimistic of the two (the idle crossing is 7.78 GHz merged against 8.18 GHz
+finger by finger, at tt with the same load).
+
+Bias copies starved at the low rail
+-----------------------------------
+
+At the 1.08 V rail the pmos copy that feeds the ``vbx`` replica had 0.12 V across it, and
+the replica got 262 uA at ss_hot against 412 uA at tt. Every pmos of the mirror is now
+four times wider, which halves its overdrive, and the reference resistor was raised to
+keep 50 uA at tt.
+
+Follower for the cross-coupled gate bias
+----------------------------------------
+
+A pmos flipped voltage follower was tried for ``vbx`` to cut its source resistance from
+about 400 ohm to about 20 ohm. Its two poles lie within a factor of two of each other with
+a loop gain near 60, so its output impedance peaked at 100 to 190 ohm near 300 MHz and a
+current step rang for several cycles, and at ss_cold it had not settled 9 ns later.
+Compensation at the follower's inner node made the peak larger. The follower was not
+kept, and ``vbx`` comes from a plain replica of the cross-coupled unit.
+
+A fit of numerical noise
+------------------------
+
+With a stage that did not oscillate, ``osc`` fitted a tone at -238 dBm to the ringing left
+by the kick, and the frequency of that noise would have been judged. The post script now
+refuses an output below -40 dBm.
