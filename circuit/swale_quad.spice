@@ -35,14 +35,4 @@ xcvbx vbx vss cap_cmim w=81.6u l=81.6u $ 10 pF, twice the coupling capacitance t
 * Envelope decoupling
 xcenv env vss cap_cmim w=57.7u l=57.7u $ 5 pF, a few ohm at 8.4 GHz beside the switches
 
-* Wire loads and MIM bottom plates
-xcwdp dp vss cparasitic c=27f
-xcwdn dn vss cparasitic c=27f
-xcwgp gp vss cparasitic c=4f
-xcwgn gn vss cparasitic c=4f
-xcwxp xgp vss cparasitic c=3f
-xcwxn xgn vss cparasitic c=3f
-xcwsp xsp vss cparasitic c=3f
-xcwsn xsn vss cparasitic c=3f
-xcwenv env vss cparasitic c=30f
 .ends swale_quad
