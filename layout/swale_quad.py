@@ -162,8 +162,7 @@ def array(yc, units, gates, drains, sources):
 
             # Strap sources and drains up to their buses
             for k, strip in enumerate(strips):
-                net = (sources if k % 2 == 0 else drains)[side]
-                level = levels[nets.index(net, 0 if k % 2 == 0 else 2)]
+                level = levels[side + (k % 2) * 2]
                 xs = x0 + strip
                 local_box("Metal1", xs - 0.13, 0, xs + 0.13, HEIGHT)
                 local_box("Metal2", xs - 0.13, 0, xs + 0.13, level + BUS / 2)
