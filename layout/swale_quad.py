@@ -11,8 +11,10 @@ sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
-# Transistor unit and counts
-UNIT = {"w": "10u", "l": "0.45u", "ng": "4"}
+# Transistor unit (w and l in um) and counts
+UNIT_W = 10
+UNIT_L = 0.45
+UNIT_FINGERS = 4
 INJ_UNITS = 30
 CROSS_UNITS = 25
 DUMMIES = 1
@@ -99,7 +101,7 @@ def cap(size, x, y):
 
 
 # Measure the transistor unit
-unit = pcell("nmosHV", **UNIT)
+unit = pcell("nmosHV", w=f"{UNIT_W}u", l=f"{UNIT_L}u", ng=str(UNIT_FINGERS))
 active = boxes(unit, "Activ")[0]
 strips = [strip.center().x for strip in boxes(unit, "Metal1")]
 fingers = boxes(unit, "GatPoly")
