@@ -2,10 +2,21 @@
 
 BENCHES = func pout lock ampm startup osc loopgain driver
 SIGNOFF = signoff/swale.toml
+PYTHON_EXE ?= python3
 
-.PHONY: all table test pytest signoff crossings settle kick rsil-sweep mismatch-hot clean
+.PHONY: all layout png table test pytest signoff crossings settle kick rsil-sweep mismatch-hot clean
 
-all: table
+all: layout table
+
+# Drawn quad
+layout: build/layout/swale_quad.gds
+
+build/layout/swale_quad.gds: layout/swale_quad.py circuit/swale_quad.spice
+	$(PYTHON_EXE) layout/swale_quad.py
+
+# Layout picture in doc/
+png: build/layout/swale_quad.gds
+	$(PYTHON_EXE) layout/swale_quad_png.py
 
 # Typical results, schematic, no mismatch samples
 table:
@@ -17,7 +28,7 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -v tests
 
-signoff:
+signoff: layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in signoff/*.toml; do \
