@@ -16,15 +16,15 @@ UNIT_W = 10
 UNIT_L = 0.45
 UNIT_FINGERS = 4
 INJ_UNITS = 30
-CROSS_UNITS = 25
+CROSS_UNITS = 40
 DUMMIES = 1
 
 # Resistors and capacitors, w and l in um
 RDEG = (20, 4.4)
-RBIAS = (1, 3.6)
-CCOUP = (38.2, 38.2)
-CNEU = (8.2, 8.2)
-CVBX = (81.6, 81.6)
+RBIAS = (2, 3.6)
+CCOUP = (38.3, 38.3)
+CNEU = (10.95, 10.95)
+CVBX = (36.5, 36.5)
 CENV = (57.7, 57.7)
 
 # Wires and spacing in um
