@@ -1,5 +1,6 @@
 # swale switch quad layout
 
+import itertools
 import math
 import os
 import sys
@@ -19,6 +20,11 @@ INJ_UNITS = 30
 CROSS_UNITS = 40
 DUMMIES = 1
 
+# Tier sides from the top of each array
+# The Thue-Morse order puts both sides' centroids on the array centre and makes
+# the array its own image under a half turn, which swaps p and n exactly.
+TIERS = "pnnpnppn"
+
 # Resistors and capacitors, w and l in um
 RDEG = (20, 4.4)
 RBIAS = (2, 3.6)
@@ -29,13 +35,22 @@ CENV = (57.7, 57.7)
 
 # Wires and spacing in um
 UNIT_GAP = 0.6
-GATE_BUS = 0.8
-BUS = 1.0
+DRAIN_GAP = 1.2
+SPINE = 1.6
+GATE_BUS = 0.6
+SOURCE_FROM = 1.0
+SOURCE_BUS = 1.0
 BUS_GAP = 0.6
-TRUNK = 1.6
-TM1 = 2.0
+LINK = 0.5
 RING = 1.0
+RISER = 3.0
+GATE_RISER = 3.0
+SOURCE_RISER = 6.0
+TM1 = 1.64
+CLEAR = 8.0
+LAND = 2.5
 GAP = 3.0
+CAP_GAP = 8.0
 
 # Largest MIM the kit allows in one device (MIM.g), um2
 MIM_MAX = 5625
@@ -59,11 +74,24 @@ def place(cell, x, y, mirror=False):
 
 
 def box(layer, x1, y1, x2, y2):
-    top.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2))
+    top.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def via(x, y, bottom, upper, columns=1, rows=1):
+    x, y = round(x / 0.005) * 0.005, round(y / 0.005) * 0.005
     place(pcell("via_stack", b_layer=bottom, t_layer=upper, vn_columns=columns, vn_rows=rows), x, y)
+
+
+def vias(x1, y1, x2, y2, bottom, upper):
+    """Fill a box with vias from bottom to upper, TopVia1 included, since a via_stack holds only one TopVia1."""
+    xc, yc = (x1 + x2) / 2, (y1 + y2) / 2
+    if bottom != "Metal5":
+        via(xc, yc, bottom, "Metal5" if upper == "TopMetal1" else upper,
+            max(1, int((x2 - x1 - 0.2) / 0.48) + 1), max(1, int((y2 - y1 - 0.2) / 0.48) + 1))
+    if upper == "TopMetal1":
+        columns, rows = max(1, int((x2 - x1 - 0.2) / 0.84)), max(1, int((y2 - y1 - 0.2) / 0.84))
+        for i, j in itertools.product(range(columns), range(rows)):
+            via(xc + (i - (columns - 1) / 2) * 0.84, yc + (j - (rows - 1) / 2) * 0.84, "Metal5", "TopMetal1")
 
 
 def label(layer, name, x, y, port=True):
@@ -78,26 +106,35 @@ def boxes(cell, layer):
     return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()), key=lambda b: b.left)
 
 
-def decap(size, edge, below):
-    """Draw a decoupling MIM as a row of squares on the axis, below or above edge, and return its outline.
-
-    A capacitor larger than MIM_MAX is split into equal squares, which LVS adds up by area.
-    """
-    units = math.ceil(size[0] * size[1] / MIM_MAX)
-    side = round(math.sqrt(size[0] * size[1] / units), 2)
-    pitch = side + 1.2 + GAP
-    y = edge - side / 2 - 0.6 if below else edge + side / 2 + 0.6
-    plates = [cap((side, side), (k - (units - 1) / 2) * pitch, y) for k in range(units)]
-    box("Metal5", plates[0].center().x, y - 1, plates[-1].center().x, y + 1)
-    box("TopMetal1", plates[0].center().x, y - TM1 / 2, plates[-1].center().x, y + TM1 / 2)
-    return plates[0] + plates[-1]
-
-
 def cap(size, x, y):
-    """Place a MIM centred on (x, y) and return its Metal5 plate."""
-    cell = pcell("cmim", w=f"{size[0]}u", l=f"{size[1]}u")
+    """Place a MIM centred on (x, y), split into equal squares past MIM_MAX, and return its Metal5 outline."""
+    units = math.ceil(size[0] * size[1] / MIM_MAX)
+    if units > 1:
+        side = round(math.sqrt(size[0] * size[1] / units), 2)
+        size = (side, side)
+    pitch = size[0] + 1.2 + GAP
+    outline = db.DBox()
+    for k in range(units):
+        xc = x + (k - (units - 1) / 2) * pitch
+        cell = pcell("cmim", w=f"{size[0]}u", l=f"{size[1]}u")
+        place(cell, xc - size[0] / 2, y - size[1] / 2)
+        outline += cell.dbbox().moved(xc - size[0] / 2, y - size[1] / 2)
+    box("Metal5", outline.left, y - 1, outline.right, y + 1)
+    box("TopMetal1", outline.left + 0.85, y - TM1 / 2, outline.right - 0.85, y + TM1 / 2)
+    return outline
+
+
+def resistor(kind, size, x, y):
+    """Place a straight resistor centred on (x, y) and return the boxes of its low and high heads."""
+    cell = pcell(kind, w=f"{size[0]}u", l=f"{size[1]}u")
     place(cell, x - size[0] / 2, y - size[1] / 2)
-    return cell.dbbox().moved(x - size[0] / 2, y - size[1] / 2)
+    heads = sorted(boxes(cell, "Metal1"), key=lambda head: head.bottom)
+    return [head.moved(x - size[0] / 2, y - size[1] / 2) for head in (heads[0], heads[-1])]
+
+
+def tap(x1, y1, x2, y2):
+    place(pcell("ptap1", w=f"{x2 - x1:.2f}u", l=f"{y2 - y1:.2f}u"), x1, y1)
+    box("Metal1", x1, y1, x2, y2)
 
 
 # Measure the transistor unit
@@ -105,182 +142,261 @@ unit = pcell("nmosHV", w=f"{UNIT_W}u", l=f"{UNIT_L}u", ng=str(UNIT_FINGERS))
 active = boxes(unit, "Activ")[0]
 strips = [strip.center().x for strip in boxes(unit, "Metal1")]
 fingers = boxes(unit, "GatPoly")
+SOURCES, DRAINS = strips[0::2], strips[1::2]
 HEIGHT = active.height()
 PITCH = active.width() + UNIT_GAP
-OFFSET = GATE_BUS / 2 + 0.2
-HALF = OFFSET + 1.15
-BUS_FIRST = HEIGHT + 0.8 + BUS / 2
-REACH = HALF + BUS_FIRST + 3 * (BUS + BUS_GAP) + BUS / 2 + 0.6 + RING
+TIER = 2 * HEIGHT + DRAIN_GAP
 
 
-def array(yc, units, gates, drains, sources):
-    """Draw a two-row checkerboard of units with dummies at the row ends, centred on (0, yc)."""
-    columns = units + 2 * DUMMIES
+def rows_for(units, slots, pitch):
+    """Spread one side's units over its eight rows with the centroid nearest the array centre.
+
+    Rows are numbered from the top, two to a tier, and each row is a set of slot numbers.
+    The other side takes the half-turn image, so a centred p side centres the n side too.
+    """
+    heights = [(3.5 - t) * pitch + sign * (DRAIN_GAP + HEIGHT) / 2 for t in range(8) for sign in (1, -1)]
+    mine = [r for r in range(16) if TIERS[r // 2] == "p"]
+    low, extra = divmod(units, 8)
+    best = None
+    for full in itertools.combinations(mine, extra):
+        counts = {r: low + (r in full) for r in mine}
+        short = [r for r in mine if counts[r] < slots]
+        for shifts in itertools.product(*(range(slots - counts[r] + 1) for r in short)):
+            offset = dict(zip(short, shifts))
+            rows = {r: set(range(offset.get(r, 0), offset.get(r, 0) + counts[r])) for r in mine}
+            y = sum(heights[r] * len(rows[r]) for r in mine)
+            x = sum(j - (slots - 1) / 2 for r in mine for j in rows[r])
+            score = abs(y) + abs(x) * PITCH
+            if best is None or score < best[0]:
+                best = (score, rows)
+    rows = best[1]
+    for r in mine:
+        rows[15 - r] = {slots - 1 - j for j in rows[r]}
+    return rows
+
+
+def array(yc, units, between, nets, risers, taps):
+    """Draw eight tiers of units centred on (0, yc) and wire them out to the risers.
+
+    nets maps "drain", "gate" and "source" to a (p, n) pair, risers maps the same keys to the
+    riser x on the p side (the n side's is its mirror). Each tier is two rows of one side
+    facing a shared drain spine, with the gates and sources at the rows' outer edges.
+    With taps the sources are vss on substrate ties between the tiers.
+    Return the array's ring box and the y of every tier's spine and links by net.
+    """
+    pitch = TIER + between
+    slots = math.ceil(units / 8)
+    rows = rows_for(units, slots, pitch)
+    columns = slots + 2 * DUMMIES
     left = -columns * PITCH / 2 + UNIT_GAP / 2
-    oxide = (left - 0.27, left + columns * PITCH - UNIT_GAP + 0.27)
-    ring = (oxide[0] - 0.6 - RING, oxide[1] + 0.6 + RING)
-    buses = {}
+    right = left + columns * PITCH - UNIT_GAP
+    reach = 3.5 * pitch + TIER / 2 + between - SOURCE_FROM - SOURCE_BUS
+    ring = db.DBox(left - 0.87 - RING, yc - reach - RING, right + 0.87 + RING, yc + reach + RING)
+    taps_at = []
+    ends = {}
 
-    # Cover the array with thick oxide so the unit rims merge
-    box("ThickGateOx", oxide[0], yc - HALF - HEIGHT - 0.52, oxide[1], yc + HALF + HEIGHT + 0.52)
+    for t, side in enumerate(TIERS):
+        p = side == "p"
+        y = yc + (3.5 - t) * pitch
+        out = -1 if p else 1
+        box("ThickGateOx", left - 0.27, y - TIER / 2 - 0.52, right + 0.27, y + TIER / 2 + 0.52)
+        used = set()
 
-    for row, sign in ((0, 1), (1, -1)):
-        def y(local):
-            return yc + sign * (HALF + local)
+        for r, sign in ((2 * t, 1), (2 * t + 1, -1)):
+            edge = y + sign * TIER / 2
 
-        def local_box(layer, x1, y1, x2, y2):
-            box(layer, x1, min(y(y1), y(y2)), x2, max(y(y1), y(y2)))
+            def u(d):
+                return edge + sign * d
 
-        # Draw the source and drain buses
-        nets = [sources[0], sources[1], drains[0], drains[1]]
-        levels = [BUS_FIRST + k * (BUS + BUS_GAP) for k in range(4)]
-        for net, level in zip(nets, levels):
-            local_box("Metal3", ring[0], level - BUS / 2, ring[1], level + BUS / 2)
-            buses.setdefault(net, []).append(y(level))
-            if net == "vss":
-                for x in ((ring[0] + ring[0] + RING) / 2, (ring[1] + ring[1] - RING) / 2):
-                    via(x, y(level), "Metal1", "Metal3", 2, 2)
+            real = {j + DUMMIES for j in rows[r]}
+            used |= real
+            for column in range(columns):
+                x0 = left + column * PITCH - active.left
+                place(unit, x0, edge - HEIGHT if sign > 0 else edge)
+                box("GatPoly", x0 + fingers[0].left, u(0.18), x0 + fingers[-1].right, u(0.62))
 
-        for column in range(columns):
-            x0 = left - active.left + column * PITCH
-            dummy = column < DUMMIES or column >= columns - DUMMIES
-            side = (column - DUMMIES + row) % 2
-            strap = (fingers[0].left, fingers[-1].right) if not dummy else (strips[0] - 0.13, strips[-1] + 0.13)
-            place(unit, x0, y(0), mirror=sign < 0)
+                # Tie dummies to the ring side
+                if column not in real:
+                    for strip in strips:
+                        box("Metal1", x0 + strip - 0.08, edge, x0 + strip + 0.08, u(0.53))
+                    end = ring.left + RING if column < columns / 2 else ring.right - RING
+                    box("Metal1", min(end, x0 + strips[0] - 0.08), u(0.27), max(end, x0 + strips[-1] + 0.08), u(0.53))
+                    for finger in fingers:
+                        via(x0 + finger.center().x, u(0.4), "GatPoly", "Metal1")
+                    continue
 
-            # Join the gate fingers
-            local_box("GatPoly", x0 + fingers[0].left, -0.62, x0 + fingers[-1].right, fingers[0].bottom)
-            local_box("Metal1", x0 + strap[0], -0.53, x0 + strap[1], -0.27)
-            for finger in fingers:
-                via(x0 + finger.center().x, y(-0.4), "GatPoly", "Metal1")
+                # Contact the gate bar, run sources out to their bus and drains into the spine gap
+                for x in DRAINS:
+                    via(x0 + x, u(0.4), "GatPoly", "Metal1")
+                    box("Metal1", x0 + x - 0.15, u(0.24), x0 + x + 0.15, u(0.56))
+                    via(x0 + x, u(0.4), "Metal1", "Metal3")
+                    box("Metal2", x0 + x - 0.13, u(0.1), x0 + x + 0.13, u(0.7))
+                    box("Metal1", x0 + x - 0.08, y, x0 + x + 0.08, y + sign * DRAIN_GAP / 2)
+                for x in SOURCES:
+                    box("Metal1", x0 + x - 0.08, edge, x0 + x + 0.08, u(SOURCE_FROM + SOURCE_BUS))
+                if not taps:
+                    via(x0 + SOURCES[1], u(SOURCE_FROM + SOURCE_BUS / 2), "Metal1", "Metal5", 1, 2)
+                    for layer in ("Metal2", "Metal3", "Metal4"):
+                        box(layer, x0 + SOURCES[1] - 0.13, u(SOURCE_FROM + 0.15), x0 + SOURCES[1] + 0.13, u(SOURCE_FROM + SOURCE_BUS - 0.15))
 
-            # Tie dummies to the ring
-            if dummy:
-                for strip in strips:
-                    local_box("Metal1", x0 + strip - 0.13, -0.53, x0 + strip + 0.13, HEIGHT + 0.6)
-                end = ring[0] + RING if column < DUMMIES else ring[1] - RING
-                local_box("Metal1", min(end, x0 + strap[0]), HEIGHT + 0.3, max(end, x0 + strap[1]), HEIGHT + 0.6)
-                continue
+            # Run the gate bus, and the source bus unless it is a tap, to the joins past the far dummy
+            first, last = min(real), max(real)
+            near = left + (first if out < 0 else last) * PITCH + active.width() / 2 + 1.13 * out
+            gate_join = left + (columns - 1 if out < 0 else 0) * PITCH + active.width() / 2 + 0.9 * out
+            box("Metal3", near, u(0.4 - GATE_BUS / 2), gate_join + LINK / 2 * -out, u(0.4 + GATE_BUS / 2))
+            if not taps:
+                source_join = gate_join - 1.8 * out
+                bus = (left + first * PITCH + SOURCES[0] - 0.08, left + last * PITCH + SOURCES[-1] + 0.08)
+                box("Metal1", bus[0], u(SOURCE_FROM), bus[1], u(SOURCE_FROM + SOURCE_BUS))
+                box("Metal5", min(bus[0], source_join), u(SOURCE_FROM), max(bus[1], source_join), u(SOURCE_FROM + SOURCE_BUS))
+                via(source_join, u(SOURCE_FROM + SOURCE_BUS / 2), "Metal2", "Metal5", 1, 2)
+                for layer in ("Metal3", "Metal4"):
+                    box(layer, source_join - 0.13, u(SOURCE_FROM + 0.15), source_join + 0.13, u(SOURCE_FROM + SOURCE_BUS - 0.15))
 
-            # Strap sources and drains up to their buses
-            for k, strip in enumerate(strips):
-                level = levels[side + (k % 2) * 2]
-                xs = x0 + strip
-                local_box("Metal1", xs - 0.13, 0, xs + 0.13, HEIGHT)
-                local_box("Metal2", xs - 0.13, 0, xs + 0.13, level + BUS / 2)
-                via(xs, y(HEIGHT / 2), "Metal1", "Metal2", 1, int((HEIGHT + 0.12) / 0.41))
-                via(xs, y(level), "Metal2", "Metal3", 1, 2)
+        # Join the two rows' gates and sources and take them out along the spine gap
+        box("Metal3", gate_join - LINK / 2, y - TIER / 2 - 0.4, gate_join + LINK / 2, y + TIER / 2 + 0.4)
+        gate_y = y + DRAIN_GAP / 4
+        far = -out * risers["gate"]
+        box("Metal3", gate_join, gate_y - LINK / 2, far, gate_y + LINK / 2)
+        vias(far - 0.7, gate_y - LINK / 2, far + 0.7, gate_y + LINK / 2, "Metal3", "TopMetal1")
+        ends.setdefault(nets["gate"][not p], []).append(gate_y)
+        if not taps:
+            source_y = y - DRAIN_GAP / 4
+            reach_y = TIER / 2 + SOURCE_FROM + SOURCE_BUS / 2
+            box("Metal2", source_join - LINK / 2, y - reach_y, source_join + LINK / 2, y + reach_y)
+            far = -out * risers["source"]
+            box("Metal2", source_join, source_y - LINK / 2, far, source_y + LINK / 2)
+            vias(far - SOURCE_RISER / 2 + 0.3, source_y - LINK / 2, far + SOURCE_RISER / 2 - 0.3, source_y + LINK / 2,
+                 "Metal2", "TopMetal1")
+            ends.setdefault(nets["source"][not p], []).append(source_y)
 
-            # Drop the gate to its bus
-            # The two rows drop their gates at different x, so stubs that cross to the far bus never meet.
-            xg = x0 + active.center().x + (0.6 if row else -0.6)
-            target = (OFFSET if side == row else -OFFSET) - HALF
-            local_box("Metal1", xg - 0.13, target, xg + 0.13, -0.27)
-            via(xg, y(target), "Metal1", "Metal2", 1, 2)
+        # Stack each drain strip pair up to the spine and run the spine to the drain riser
+        xs = [left + column * PITCH + x for column in sorted(used) for x in DRAINS]
+        for x in xs:
+            via(x, y, "Metal1", "Metal5", 1, 2)
+            for layer in ("Metal2", "Metal3", "Metal4"):
+                box(layer, x - 0.13, y - 0.35, x + 0.13, y + 0.35)
+        spine_end = (max(xs) if out < 0 else min(xs)) - 0.3 * out
+        riser = out * risers["drain"]
+        box("Metal5", spine_end, y - SPINE / 2, riser + out * RISER / 2, y + SPINE / 2)
+        vias(riser - RISER / 2 + 0.2, y - SPINE / 2, riser + RISER / 2 - 0.2, y + SPINE / 2, "Metal5", "TopMetal1")
+        ends.setdefault(nets["drain"][not p], []).append(y)
 
-    # Draw the gate buses
-    for net, level in zip(gates, (yc + OFFSET, yc - OFFSET)):
-        box("Metal2", ring[0] + RING, level - GATE_BUS / 2, ring[1] - RING, level + GATE_BUS / 2)
-        buses[net] = [level]
-
-    # Surround the array with substrate ties
-    tap = pcell("ptap1", w=f"{ring[1] - ring[0]:.2f}u", l=f"{RING}u")
-    place(tap, ring[0], yc + REACH - RING)
-    place(tap, ring[0], yc - REACH)
-    side_tap = pcell("ptap1", w=f"{RING}u", l=f"{2 * REACH - 2 * RING - 1.2:.2f}u")
-    place(side_tap, ring[0], yc - REACH + RING + 0.6)
-    place(side_tap, ring[1] - RING, yc - REACH + RING + 0.6)
-    for x1, y1, x2, y2 in ((ring[0], yc + REACH - RING, ring[1], yc + REACH), (ring[0], yc - REACH, ring[1], yc - REACH + RING),
-                           (ring[0], yc - REACH, ring[0] + RING, yc + REACH), (ring[1] - RING, yc - REACH, ring[1], yc + REACH)):
-        box("Metal1", x1, y1, x2, y2)
-    return buses
-
-
-def trunk(net, x, y1, y2, buses):
-    box("Metal4", x - TRUNK / 2, min(y1, y2), x + TRUNK / 2, max(y1, y2))
-    for level in buses.get(net, []):
-        via(x, level, "Metal3", "Metal4", 3, 2)
-
-
-def resistor(kind, size, x, y):
-    """Place a straight resistor centred on (x, y) with Metal1 pads past both heads; return the pad centres."""
-    cell = pcell(kind, w=f"{size[0]}u", l=f"{size[1]}u")
-    place(cell, x - size[0] / 2, y - size[1] / 2)
-    heads = sorted(boxes(cell, "Metal1"), key=lambda head: head.bottom)
-    low, high = heads[0].moved(x - size[0] / 2, y - size[1] / 2), heads[-1].moved(x - size[0] / 2, y - size[1] / 2)
-    box("Metal1", low.left, low.bottom - 1.2, low.right, low.top)
-    box("Metal1", high.left, high.bottom, high.right, high.top + 1.2)
-    return (x, low.bottom - 0.6), (x, high.top + 0.6)
+    # Surround the array with substrate ties, and put ties between the tiers when the sources are vss
+    inner = (ring.left + RING, ring.right - RING)
+    tap(ring.left, ring.top - RING, ring.right, ring.top)
+    tap(ring.left, ring.bottom, ring.right, ring.bottom + RING)
+    for x in (ring.left, inner[1]):
+        tap(x, ring.bottom + RING + 0.6, x + RING, ring.top - RING - 0.6)
+        box("Metal1", x, ring.bottom, x + RING, ring.top)
+    if taps:
+        for t in range(7):
+            y = yc + (3.5 - t) * pitch - TIER / 2 - SOURCE_FROM
+            tap(inner[0] + 0.6, y - SOURCE_BUS, inner[1] - 0.6, y)
+            box("Metal1", inner[0], y - SOURCE_BUS, inner[1], y)
+    return ring, ends
 
 
-# Place the arrays from the top down
-inj_y = 0
-mid_top = inj_y - REACH
-cross_y = mid_top - max(CNEU[1] + 7.2, RDEG[1] + 6) - REACH
-cross_bottom = cross_y - REACH
-inj = array(inj_y, INJ_UNITS, ("gp", "gn"), ("dp", "dn"), ("vss", "vss"))
-cross = array(cross_y, CROSS_UNITS, ("xgp", "xgn"), ("dp", "dn"), ("xsp", "xsn"))
-x_rdeg = GAP / 2 + RDEG[0] / 2
-x_drain = GAP / 2 + RDEG[0] + GAP + CNEU[0] / 2 + 0.6
-x_cross_gate = GAP / 2 + CCOUP[0] / 2 + 0.6
+def riser(x, y1, y2, width):
+    box("TopMetal1", x - width / 2, y1, x + width / 2, y2)
 
-# Put the envelope decoupling above the injection array, tied to its ring
-env = decap(CENV, inj_y + REACH + GAP, below=False)
-box("Metal5", -0.5, inj_y + REACH - RING / 2, 0.5, env.center().y)
-via(0, inj_y + REACH - RING / 2, "Metal1", "Metal5", 3, 2)
-label("TopMetal1", "env", 0, env.center().y)
 
-# Join the two rings
-box("Metal1", -0.5, cross_y + REACH - RING, 0.5, mid_top)
+def land(x, y, toward):
+    """End a drain riser short of a MIM's top plate and drop it onto a Metal5 tab reaching the plate at toward."""
+    vias(x - RISER / 2 + 0.2, y - 0.9, x + RISER / 2 - 0.2, y + 0.9, "Metal5", "TopMetal1")
+    box("Metal5", x - RISER / 2, y, x + RISER / 2, toward)
 
-# Run the drain trunks and place the neutralisation caps between the arrays
-cneu_y = mid_top - 3.6 - CNEU[1] / 2
-for sign, drain, gate in ((-1, "dp", "gn"), (1, "dn", "gp")):
-    x = sign * x_drain
-    plate = cap(CNEU, x, cneu_y)
-    ccoup_top = cross_bottom - GAP
-    trunk(drain, x, inj_y + REACH - RING - 0.6, ccoup_top - 2.4, {drain: inj[drain] + cross[drain]})
-    box("Metal5", x - TRUNK / 2, plate.bottom - 2.4, x + TRUNK / 2, plate.bottom)
-    via(x, plate.bottom - 1.4, "Metal4", "Metal5", 2, 2)
-    tap = x - sign * 1.9
-    via(tap, inj[gate][0], "Metal2", "TopMetal1", 2, 2)
-    box("TopMetal1", tap - TM1 / 2, plate.center().y, tap + TM1 / 2, inj[gate][0] + 0.82)
-    label("Metal2", gate, tap + sign * 3, inj[gate][0])
-    label("Metal4", drain, x, inj_y)
 
-# Degenerate the cross sources into the injection ring
-for sign, source in ((-1, "xsp"), (1, "xsn")):
-    x = sign * x_rdeg
-    low, high = resistor("rsil", RDEG, x, mid_top - 1.2 - 0.33 - RDEG[1] / 2 - 1.2)
-    box("Metal1", x - RDEG[0] / 2 + 0.02, high[1], x + RDEG[0] / 2 - 0.02, mid_top)
-    via(x, low[1], "Metal1", "Metal4", 3, 2)
-    trunk(source, x, low[1] + 0.3, cross_y - REACH + RING, cross)
-    label("Metal4", source, x, cross_y, port=False)
+def risers_for(units):
+    """Return the n side's riser x: the drain over the end dummies, gate and source outside the ring."""
+    half = math.ceil(units / 8 + 2 * DUMMIES) * PITCH / 2 - UNIT_GAP / 2
+    drain = half - active.width() / 2
+    gate = max(drain + RISER / 2 + CLEAR, half + 0.87 + RING + TM1) + GATE_RISER / 2
+    return {"drain": drain, "gate": gate, "source": gate + GATE_RISER / 2 + TM1 + SOURCE_RISER / 2}
 
-# Couple each cross gate from the far drain, below the cross array
-ccoup_y = cross_bottom - GAP - 2.4 - CCOUP[1] / 2 - 0.6
-vbx = decap(CVBX, ccoup_y - CCOUP[1] / 2 - 0.6 - 3 * GAP - RBIAS[1], below=True)
-for sign, drain, gate in ((-1, "dp", "xgn"), (1, "dn", "xgp")):
-    x = sign * x_cross_gate
-    plate = cap(CCOUP, x, ccoup_y)
-    box("Metal5", sign * x_drain - TRUNK / 2, plate.top, sign * x_drain + TRUNK / 2, plate.top + 2.4)
-    via(sign * x_drain, plate.top + 1.4, "Metal4", "Metal5", 2, 2)
-    via(x, cross[gate][0], "Metal2", "TopMetal1", 2, 2)
-    box("TopMetal1", x - TM1 / 2, plate.center().y, x + TM1 / 2, cross[gate][0] + 0.82)
-    label("Metal2", gate, x + sign * 3, cross[gate][0], port=False)
 
-    # Bias the gates from vbx
-    low, high = resistor("rppd", RBIAS, sign * 4, plate.bottom - 1.5 * GAP - RBIAS[1] / 2)
-    via(*high, "Metal1", "TopMetal1", 2, 2)
-    via(*low, "Metal1", "TopMetal1", 2, 2)
-    box("TopMetal1", high[0] - TM1 / 2, high[1], high[0] + TM1 / 2, plate.bottom + 3)
-    box("TopMetal1", low[0] - TM1 / 2, vbx.top - 3, low[0] + TM1 / 2, low[1])
+# Draw the cross pair around y = 0 and the injection pair above the capacitor band
+cross_x = risers_for(CROSS_UNITS)
+inj_x = risers_for(INJ_UNITS)
+cross_between = 2 * (SOURCE_FROM + SOURCE_BUS) + BUS_GAP
+cross_ring, cross = array(0, CROSS_UNITS, cross_between, {"drain": ("dp", "dn"), "gate": ("xgp", "xgn"),
+                          "source": ("xsp", "xsn")}, cross_x, taps=False)
+ccoup_bottom = cross_ring.top + 2.0
+ccoup_top = ccoup_bottom + CCOUP[1]
+cneu_bottom = ccoup_top + 2.0
+cneu_top = cneu_bottom + CNEU[1]
+inj_between = 2 * SOURCE_FROM + SOURCE_BUS
+inj_reach = 3.5 * (TIER + inj_between) + TIER / 2 + inj_between - SOURCE_FROM - SOURCE_BUS + RING
+inj_y = cneu_top + 0.6 + 2.0 + inj_reach
+inj_ring, inj = array(inj_y, INJ_UNITS, inj_between, {"drain": ("dp", "dn"), "gate": ("gp", "gn")},
+                      inj_x, taps=True)
+rbias_y = cross_ring.bottom - 2.0 - RBIAS[1] / 2
+rbias_top = rbias_y + RBIAS[1] / 2 + 0.25
 
-# Tie the bias decoupling to the cross ring
-box("Metal5", -0.5, vbx.center().y, 0.5, cross_bottom + RING / 2)
-via(0, cross_bottom + RING / 2, "Metal1", "Metal5", 3, 2)
+# Put each side's capacitors in the band, coupling below and neutralisation above
+# A narrow coupling cap moves out so that the cross gate riser still lands inside its top plate.
+for sign, drain, cross_gate, inj_gate in ((-1, "dp", "xgn", "gn"), (1, "dn", "xgp", "gp")):
+    x_outer = cross_x["gate"] + GATE_RISER / 2 + 1.0
+    ccoup = cap(CCOUP, sign * max(CAP_GAP / 2 + CCOUP[0] / 2, x_outer - CCOUP[0] / 2), ccoup_bottom + CCOUP[1] / 2)
+    cneu = cap(CNEU, sign * inj_x["gate"], cneu_bottom + CNEU[1] / 2)
+    box("Metal5", cneu.left + 0.6, ccoup.top - 1, cneu.right - 0.6, cneu.bottom + 1)
+    label("Metal5", drain, ccoup.left + 0.3 if sign < 0 else ccoup.right - 0.3, ccoup.center().y)
+
+    # Land the drain risers on the band's Metal5, both sides running to the far tier so that they pass alike
+    x = sign * cross_x["drain"]
+    riser(x, min(cross["dp"] + cross["dn"]) - SPINE / 2, ccoup_bottom - LAND + 0.8, RISER)
+    land(x, ccoup_bottom - LAND, ccoup.bottom)
+    x = sign * inj_x["drain"]
+    riser(x, ccoup_top + LAND - 0.8, max(inj["dp"] + inj["dn"]) + SPINE / 2, RISER)
+    land(x, ccoup_top + LAND, ccoup.top)
+
+    # Run the gate risers into the top plates
+    riser(sign * cross_x["gate"], rbias_top, ccoup_bottom + 2, GATE_RISER)
+    riser(sign * inj_x["gate"], cneu_top - 2, inj_ring.top - RING, GATE_RISER)
+    label("TopMetal1", inj_gate, sign * inj_x["gate"], inj_y)
+    label("TopMetal1", cross_gate, sign * cross_x["gate"], 0, port=False)
+
+# Below the cross pair, bias each cross gate through its rppd and degenerate each source through its rsil
+vbx_y = rbias_y - RBIAS[1] / 2 - 3.0
+rdeg_y = vbx_y - 5.0 - RDEG[1]
+vbx = cap(CVBX, 0, rdeg_y - RDEG[1] / 2 - 4.0 - CVBX[1] / 2)
+for sign, gate, source in ((-1, "xgn", "xsn"), (1, "xgp", "xsp")):
+    low, high = resistor("rppd", RBIAS, sign * cross_x["gate"], rbias_y)
+    for head in (low, high):
+        vias(head.left + 0.1, head.center().y - 0.1, head.right - 0.1, head.center().y + 0.1, "Metal1", "TopMetal1")
+    box("TopMetal1", sign * cross_x["gate"] - TM1 / 2, low.center().y + 0.8, sign * cross_x["gate"] + TM1 / 2, vbx_y - TM1 / 2)
+    box("TopMetal1", sign * cross_x["gate"], vbx_y - TM1 / 2, 0, vbx_y + TM1 / 2)
+
+    # Land the source riser on a pad the width of the rsil head, and tie the far head to a substrate strip
+    x = sign * (cross_x["source"] + SOURCE_RISER / 2 - RDEG[0] / 2)
+    low, high = resistor("rsil", RDEG, x, rdeg_y)
+    pad = (x - RDEG[0] / 2 + 0.02, x + RDEG[0] / 2 - 0.02)
+    box("Metal1", pad[0], high.bottom, pad[1], high.top + 2.0)
+    box("TopMetal1", pad[0], high.top, pad[1], high.top + 2.0)
+    vias(pad[0] + 0.1, high.top + 0.1, pad[1] - 0.1, high.top + 1.9, "Metal1", "TopMetal1")
+    riser(sign * cross_x["source"], high.top + 1.0, cross_ring.top - RING, SOURCE_RISER)
+    tap(pad[0], low.top - 2.6, pad[1], low.top - 1.0)
+    box("Metal1", pad[0], low.top - 2.6, pad[1], low.top)
+    box("Metal1", pad[0] if sign > 0 else pad[1], low.top - 2.6, 0, low.top - 1.0)
+    via(0, low.top - 1.8, "Metal1", "Metal5", 3, 2)
+    label("TopMetal1", source, sign * cross_x["source"], 0, port=False)
+
+# Tie the bias decoupling's bottom plate up to the cross ring between the rsils
+box("Metal5", -0.5, vbx.center().y, 0.5, cross_ring.bottom + RING / 2)
+box("Metal5", -0.9, rdeg_y - RDEG[1] / 2 - 3.0, 0.9, rdeg_y - RDEG[1] / 2 - 0.6)
+via(0, cross_ring.bottom + RING / 2, "Metal1", "Metal5", 3, 2)
+box("TopMetal1", -TM1 / 2, vbx_y, TM1 / 2, vbx.top - 1)
 label("TopMetal1", "vbx", 0, vbx.center().y)
-label("Metal1", "vss", 0, inj_y + REACH - RING / 2)
+
+# Join the two rings across the band on the axis
+box("Metal1", -0.5, cross_ring.top - RING, 0.5, inj_ring.bottom + RING)
+
+# Put the envelope decoupling above the injection pair, tied to its ring
+env = cap(CENV, 0, inj_ring.top + GAP + CENV[1] / 2 + 0.6)
+box("Metal5", -0.5, inj_ring.top - RING / 2, 0.5, env.center().y)
+via(0, inj_ring.top - RING / 2, "Metal1", "Metal5", 3, 2)
+label("TopMetal1", "env", 0, env.center().y)
+label("Metal1", "vss", 0, inj_ring.top - RING / 2)
 
 # Write the GDS
 OUT.parent.mkdir(parents=True, exist_ok=True)
