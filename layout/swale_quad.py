@@ -35,7 +35,7 @@ CENV = (57.7, 57.7)
 
 # Wires and spacing in um
 UNIT_GAP = 0.6
-DRAIN_GAP = 1.2
+DRAIN_GAP = 1.06
 SPINE = 1.6
 GATE_BUS = 0.6
 SOURCE_FROM = 1.0
@@ -43,7 +43,7 @@ SOURCE_BUS = 1.0
 BUS_GAP = 0.6
 LINK = 0.5
 RING = 1.0
-RISER = 3.0
+RISER = 2.5
 GATE_RISER = 3.0
 SOURCE_RISER = 6.0
 TM1 = 1.64
@@ -168,11 +168,11 @@ def rows_for(units, slots, pitch):
             x = sum(j - (slots - 1) / 2 for r in mine for j in rows[r])
             score = abs(y) + abs(x) * PITCH
             if best is None or score < best[0]:
-                best = (score, rows)
+                best = (score, rows, x * PITCH / units, y / units)
     rows = best[1]
     for r in mine:
         rows[15 - r] = {slots - 1 - j for j in rows[r]}
-    return rows
+    return rows, best[2:]
 
 
 def array(yc, units, between, nets, risers, taps):
@@ -186,7 +186,9 @@ def array(yc, units, between, nets, risers, taps):
     """
     pitch = TIER + between
     slots = math.ceil(units / 8)
-    rows = rows_for(units, slots, pitch)
+    rows, centroid = rows_for(units, slots, pitch)
+    print(f"{nets['gate'][0]} and {nets['gate'][1]} units: {units} a side in rows of {slots} slots, "
+          f"centroids {2 * abs(centroid[0]):.2f} um apart in x and {2 * abs(centroid[1]):.2f} um in y")
     columns = slots + 2 * DUMMIES
     left = -columns * PITCH / 2 + UNIT_GAP / 2
     right = left + columns * PITCH - UNIT_GAP
