@@ -69,8 +69,8 @@ def pcell(name, **params):
     return layout.create_cell(name, "SG13_dev", params)
 
 
-def place(cell, x, y, mirror=False):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, x, y)))
+def place(cell, x, y):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.R0, x, y)))
 
 
 def box(layer, x1, y1, x2, y2):
@@ -120,7 +120,7 @@ def cap(size, x, y):
         place(cell, xc - size[0] / 2, y - size[1] / 2)
         outline += cell.dbbox().moved(xc - size[0] / 2, y - size[1] / 2)
     box("Metal5", outline.left, y - 1, outline.right, y + 1)
-    box("TopMetal1", outline.left + 0.85, y - TM1 / 2, outline.right - 0.85, y + TM1 / 2)
+    box("TopMetal1", outline.left + 2, y - TM1 / 2, outline.right - 2, y + TM1 / 2)
     return outline
 
 
@@ -175,14 +175,19 @@ def rows_for(units, slots, pitch):
     return rows, best[2:]
 
 
+def reach(between):
+    """Return the half height of an array, ring included, for a given space between its tiers."""
+    return 3.5 * (TIER + between) + TIER / 2 + between - SOURCE_FROM - SOURCE_BUS + RING
+
+
 def array(yc, units, between, nets, risers, taps):
     """Draw eight tiers of units centred on (0, yc) and wire them out to the risers.
 
-    nets maps "drain", "gate" and "source" to a (p, n) pair, risers maps the same keys to the
-    riser x on the p side (the n side's is its mirror). Each tier is two rows of one side
-    facing a shared drain spine, with the gates and sources at the rows' outer edges.
-    With taps the sources are vss on substrate ties between the tiers.
-    Return the array's ring box and the y of every tier's spine and links by net.
+    A tier is two rows of one side facing a shared drain spine, with gates and sources at the
+    rows' outer edges. p drains leave to the left and p gates and sources to the right, n the
+    other way round. nets maps "drain", "gate" and "source" to a (p, n) pair, and risers gives
+    each riser's distance from the axis. With taps the sources are vss on substrate ties
+    between the tiers. Return the ring and the y of every tier.
     """
     pitch = TIER + between
     slots = math.ceil(units / 8)
@@ -192,15 +197,15 @@ def array(yc, units, between, nets, risers, taps):
     columns = slots + 2 * DUMMIES
     left = -columns * PITCH / 2 + UNIT_GAP / 2
     right = left + columns * PITCH - UNIT_GAP
-    reach = 3.5 * pitch + TIER / 2 + between - SOURCE_FROM - SOURCE_BUS
-    ring = db.DBox(left - 0.87 - RING, yc - reach - RING, right + 0.87 + RING, yc + reach + RING)
-    taps_at = []
-    ends = {}
+    ring = db.DBox(left - 0.87 - RING, yc - reach(between), right + 0.87 + RING, yc + reach(between))
+    tiers = []
 
     for t, side in enumerate(TIERS):
         p = side == "p"
         y = yc + (3.5 - t) * pitch
         out = -1 if p else 1
+        gate_join = left + (columns - 1 if out < 0 else 0) * PITCH + active.width() / 2 + 0.9 * out
+        source_join = gate_join - 1.8 * out
         box("ThickGateOx", left - 0.27, y - TIER / 2 - 0.52, right + 0.27, y + TIER / 2 + 0.52)
         used = set()
 
@@ -241,13 +246,11 @@ def array(yc, units, between, nets, risers, taps):
                     for layer in ("Metal2", "Metal3", "Metal4"):
                         box(layer, x0 + SOURCES[1] - 0.13, u(SOURCE_FROM + 0.15), x0 + SOURCES[1] + 0.13, u(SOURCE_FROM + SOURCE_BUS - 0.15))
 
-            # Run the gate bus, and the source bus unless it is a tap, to the joins past the far dummy
+            # Run the gate and source buses over the far dummy
             first, last = min(real), max(real)
             near = left + (first if out < 0 else last) * PITCH + active.width() / 2 + 1.13 * out
-            gate_join = left + (columns - 1 if out < 0 else 0) * PITCH + active.width() / 2 + 0.9 * out
             box("Metal3", near, u(0.4 - GATE_BUS / 2), gate_join + LINK / 2 * -out, u(0.4 + GATE_BUS / 2))
             if not taps:
-                source_join = gate_join - 1.8 * out
                 bus = (left + first * PITCH + SOURCES[0] - 0.08, left + last * PITCH + SOURCES[-1] + 0.08)
                 box("Metal1", bus[0], u(SOURCE_FROM), bus[1], u(SOURCE_FROM + SOURCE_BUS))
                 box("Metal5", min(bus[0], source_join), u(SOURCE_FROM), max(bus[1], source_join), u(SOURCE_FROM + SOURCE_BUS))
@@ -255,13 +258,12 @@ def array(yc, units, between, nets, risers, taps):
                 for layer in ("Metal3", "Metal4"):
                     box(layer, source_join - 0.13, u(SOURCE_FROM + 0.15), source_join + 0.13, u(SOURCE_FROM + SOURCE_BUS - 0.15))
 
-        # Join the two rows' gates and sources and take them out along the spine gap
+        # Join the rows' gates and sources, then leave along the spine gap
         box("Metal3", gate_join - LINK / 2, y - TIER / 2 - 0.4, gate_join + LINK / 2, y + TIER / 2 + 0.4)
         gate_y = y + DRAIN_GAP / 4
         far = -out * risers["gate"]
         box("Metal3", gate_join, gate_y - LINK / 2, far, gate_y + LINK / 2)
         vias(far - 0.7, gate_y - LINK / 2, far + 0.7, gate_y + LINK / 2, "Metal3", "TopMetal1")
-        ends.setdefault(nets["gate"][not p], []).append(gate_y)
         if not taps:
             source_y = y - DRAIN_GAP / 4
             reach_y = TIER / 2 + SOURCE_FROM + SOURCE_BUS / 2
@@ -270,9 +272,8 @@ def array(yc, units, between, nets, risers, taps):
             box("Metal2", source_join, source_y - LINK / 2, far, source_y + LINK / 2)
             vias(far - SOURCE_RISER / 2 + 0.3, source_y - LINK / 2, far + SOURCE_RISER / 2 - 0.3, source_y + LINK / 2,
                  "Metal2", "TopMetal1")
-            ends.setdefault(nets["source"][not p], []).append(source_y)
 
-        # Stack each drain strip pair up to the spine and run the spine to the drain riser
+        # Stack the drains up to the spine
         xs = [left + column * PITCH + x for column in sorted(used) for x in DRAINS]
         for x in xs:
             via(x, y, "Metal1", "Metal5", 1, 2)
@@ -282,21 +283,23 @@ def array(yc, units, between, nets, risers, taps):
         riser = out * risers["drain"]
         box("Metal5", spine_end, y - SPINE / 2, riser + out * RISER / 2, y + SPINE / 2)
         vias(riser - RISER / 2 + 0.2, y - SPINE / 2, riser + RISER / 2 - 0.2, y + SPINE / 2, "Metal5", "TopMetal1")
-        ends.setdefault(nets["drain"][not p], []).append(y)
+        tiers.append(y)
 
-    # Surround the array with substrate ties, and put ties between the tiers when the sources are vss
+    # Ring the array with substrate ties
     inner = (ring.left + RING, ring.right - RING)
     tap(ring.left, ring.top - RING, ring.right, ring.top)
     tap(ring.left, ring.bottom, ring.right, ring.bottom + RING)
     for x in (ring.left, inner[1]):
         tap(x, ring.bottom + RING + 0.6, x + RING, ring.top - RING - 0.6)
         box("Metal1", x, ring.bottom, x + RING, ring.top)
+
+    # Tie vss sources to strips between the tiers
     if taps:
         for t in range(7):
             y = yc + (3.5 - t) * pitch - TIER / 2 - SOURCE_FROM
             tap(inner[0] + 0.6, y - SOURCE_BUS, inner[1] - 0.6, y)
             box("Metal1", inner[0], y - SOURCE_BUS, inner[1], y)
-    return ring, ends
+    return ring, tiers
 
 
 def riser(x, y1, y2, width):
@@ -310,14 +313,14 @@ def land(x, y, toward):
 
 
 def risers_for(units):
-    """Return the n side's riser x: the drain over the end dummies, gate and source outside the ring."""
-    half = math.ceil(units / 8 + 2 * DUMMIES) * PITCH / 2 - UNIT_GAP / 2
+    """Return each riser's distance from the axis: the drain over the end dummies, gate and source past the ring."""
+    half = (math.ceil(units / 8) + 2 * DUMMIES) * PITCH / 2 - UNIT_GAP / 2
     drain = half - active.width() / 2
     gate = max(drain + RISER / 2 + CLEAR, half + 0.87 + RING + TM1) + GATE_RISER / 2
     return {"drain": drain, "gate": gate, "source": gate + GATE_RISER / 2 + TM1 + SOURCE_RISER / 2}
 
 
-# Draw the cross pair around y = 0 and the injection pair above the capacitor band
+# Draw the cross pair, then the injection pair above the capacitor band
 cross_x = risers_for(CROSS_UNITS)
 inj_x = risers_for(INJ_UNITS)
 cross_between = 2 * (SOURCE_FROM + SOURCE_BUS) + BUS_GAP
@@ -328,15 +331,14 @@ ccoup_top = ccoup_bottom + CCOUP[1]
 cneu_bottom = ccoup_top + 2.0
 cneu_top = cneu_bottom + CNEU[1]
 inj_between = 2 * SOURCE_FROM + SOURCE_BUS
-inj_reach = 3.5 * (TIER + inj_between) + TIER / 2 + inj_between - SOURCE_FROM - SOURCE_BUS + RING
-inj_y = cneu_top + 0.6 + 2.0 + inj_reach
+inj_y = cneu_top + 0.6 + 2.0 + reach(inj_between)
 inj_ring, inj = array(inj_y, INJ_UNITS, inj_between, {"drain": ("dp", "dn"), "gate": ("gp", "gn")},
                       inj_x, taps=True)
 rbias_y = cross_ring.bottom - 2.0 - RBIAS[1] / 2
 rbias_top = rbias_y + RBIAS[1] / 2 + 0.25
 
-# Put each side's capacitors in the band, coupling below and neutralisation above
-# A narrow coupling cap moves out so that the cross gate riser still lands inside its top plate.
+# Place each side's caps in the band
+# A narrow coupling cap moves out so that the cross gate riser still lands in its top plate.
 for sign, drain, cross_gate, inj_gate in ((-1, "dp", "xgn", "gn"), (1, "dn", "xgp", "gp")):
     x_outer = cross_x["gate"] + GATE_RISER / 2 + 1.0
     ccoup = cap(CCOUP, sign * max(CAP_GAP / 2 + CCOUP[0] / 2, x_outer - CCOUP[0] / 2), ccoup_bottom + CCOUP[1] / 2)
@@ -344,12 +346,13 @@ for sign, drain, cross_gate, inj_gate in ((-1, "dp", "xgn", "gn"), (1, "dn", "xg
     box("Metal5", cneu.left + 0.6, ccoup.top - 1, cneu.right - 0.6, cneu.bottom + 1)
     label("Metal5", drain, ccoup.left + 0.3 if sign < 0 else ccoup.right - 0.3, ccoup.center().y)
 
-    # Land the drain risers on the band's Metal5, both sides running to the far tier so that they pass alike
+    # Land the drain risers on the bottom plates
+    # Both sides run to the far tier, so that each passes the same number of the other side's links.
     x = sign * cross_x["drain"]
-    riser(x, min(cross["dp"] + cross["dn"]) - SPINE / 2, ccoup_bottom - LAND + 0.8, RISER)
+    riser(x, min(cross) - SPINE / 2, ccoup_bottom - LAND + 0.8, RISER)
     land(x, ccoup_bottom - LAND, ccoup.bottom)
     x = sign * inj_x["drain"]
-    riser(x, ccoup_top + LAND - 0.8, max(inj["dp"] + inj["dn"]) + SPINE / 2, RISER)
+    riser(x, ccoup_top + LAND - 0.8, max(inj) + SPINE / 2, RISER)
     land(x, ccoup_top + LAND, ccoup.top)
 
     # Run the gate risers into the top plates
@@ -358,7 +361,7 @@ for sign, drain, cross_gate, inj_gate in ((-1, "dp", "xgn", "gn"), (1, "dn", "xg
     label("TopMetal1", inj_gate, sign * inj_x["gate"], inj_y)
     label("TopMetal1", cross_gate, sign * cross_x["gate"], 0, port=False)
 
-# Below the cross pair, bias each cross gate through its rppd and degenerate each source through its rsil
+# Bias the cross gates from vbx below the cross pair
 vbx_y = rbias_y - RBIAS[1] / 2 - 3.0
 rdeg_y = vbx_y - 5.0 - RDEG[1]
 vbx = cap(CVBX, 0, rdeg_y - RDEG[1] / 2 - 4.0 - CVBX[1] / 2)
@@ -369,7 +372,8 @@ for sign, gate, source in ((-1, "xgn", "xsn"), (1, "xgp", "xsp")):
     box("TopMetal1", sign * cross_x["gate"] - TM1 / 2, low.center().y + 0.8, sign * cross_x["gate"] + TM1 / 2, vbx_y - TM1 / 2)
     box("TopMetal1", sign * cross_x["gate"], vbx_y - TM1 / 2, 0, vbx_y + TM1 / 2)
 
-    # Land the source riser on a pad the width of the rsil head, and tie the far head to a substrate strip
+    # Degenerate the sources
+    # The source riser lands on a pad as wide as the rsil head, and the far head sits on a substrate strip.
     x = sign * (cross_x["source"] + SOURCE_RISER / 2 - RDEG[0] / 2)
     low, high = resistor("rsil", RDEG, x, rdeg_y)
     pad = (x - RDEG[0] / 2 + 0.02, x + RDEG[0] / 2 - 0.02)
@@ -383,17 +387,16 @@ for sign, gate, source in ((-1, "xgn", "xsn"), (1, "xgp", "xsp")):
     via(0, low.top - 1.8, "Metal1", "Metal5", 3, 2)
     label("TopMetal1", source, sign * cross_x["source"], 0, port=False)
 
-# Tie the bias decoupling's bottom plate up to the cross ring between the rsils
+# Tie the bias decoupling to the cross ring
 box("Metal5", -0.5, vbx.center().y, 0.5, cross_ring.bottom + RING / 2)
-box("Metal5", -0.9, rdeg_y - RDEG[1] / 2 - 3.0, 0.9, rdeg_y - RDEG[1] / 2 - 0.6)
 via(0, cross_ring.bottom + RING / 2, "Metal1", "Metal5", 3, 2)
-box("TopMetal1", -TM1 / 2, vbx_y, TM1 / 2, vbx.top - 1)
+box("TopMetal1", -TM1 / 2, vbx_y, TM1 / 2, vbx.center().y)
 label("TopMetal1", "vbx", 0, vbx.center().y)
 
-# Join the two rings across the band on the axis
+# Join the two rings
 box("Metal1", -0.5, cross_ring.top - RING, 0.5, inj_ring.bottom + RING)
 
-# Put the envelope decoupling above the injection pair, tied to its ring
+# Put the envelope decoupling on top
 env = cap(CENV, 0, inj_ring.top + GAP + CENV[1] / 2 + 0.6)
 box("Metal5", -0.5, inj_ring.top - RING / 2, 0.5, env.center().y)
 via(0, inj_ring.top - RING / 2, "Metal1", "Metal5", 3, 2)
