@@ -41,7 +41,10 @@ GATE_BUS = 0.6
 SOURCE_FROM = 1.0
 SOURCE_BUS = 1.0
 BUS_GAP = 0.6
-LINK = 0.5
+JOIN = 0.8
+GATE_LINK = 1.5
+GATE_LANDING = 4.0
+LANDING = 3.0
 RING = 1.0
 RISER = 2.5
 GATE_RISER = 3.0
@@ -89,7 +92,7 @@ def vias(x1, y1, x2, y2, bottom, upper):
         via(xc, yc, bottom, "Metal5" if upper == "TopMetal1" else upper,
             max(1, int((x2 - x1 - 0.2) / 0.48) + 1), max(1, int((y2 - y1 - 0.2) / 0.48) + 1))
     if upper == "TopMetal1":
-        columns, rows = max(1, int((x2 - x1 - 0.2) / 0.84)), max(1, int((y2 - y1 - 0.2) / 0.84))
+        columns, rows = max(1, int((x2 - x1 - TM1) / 0.84) + 1), max(1, int((y2 - y1 - TM1) / 0.84) + 1)
         for i, j in itertools.product(range(columns), range(rows)):
             via(xc + (i - (columns - 1) / 2) * 0.84, yc + (j - (rows - 1) / 2) * 0.84, "Metal5", "TopMetal1")
 
@@ -204,8 +207,9 @@ def array(yc, units, between, nets, risers, taps):
         p = side == "p"
         y = yc + (3.5 - t) * pitch
         out = -1 if p else 1
-        gate_join = left + (columns - 1 if out < 0 else 0) * PITCH + active.width() / 2 + 0.9 * out
-        source_join = gate_join - 1.8 * out
+        dummy = left + (columns - 1 if out < 0 else 0) * PITCH + active.width() / 2
+        gate_join = dummy + 0.9 * out
+        clear = -out * (risers["drain"] + RISER / 2 + 1.0)
         box("ThickGateOx", left - 0.27, y - TIER / 2 - 0.52, right + 0.27, y + TIER / 2 + 0.52)
         used = set()
 
@@ -241,39 +245,52 @@ def array(yc, units, between, nets, risers, taps):
                     box("Metal1", x0 + x - 0.08, y, x0 + x + 0.08, y + sign * DRAIN_GAP / 2)
                 for x in SOURCES:
                     box("Metal1", x0 + x - 0.08, edge, x0 + x + 0.08, u(SOURCE_FROM + SOURCE_BUS))
-                if not taps:
-                    via(x0 + SOURCES[1], u(SOURCE_FROM + SOURCE_BUS / 2), "Metal1", "Metal5", 1, 2)
+                for x in SOURCES if not taps else []:
+                    via(x0 + x, u(SOURCE_FROM + SOURCE_BUS / 2), "Metal1", "Metal5", 1, 2)
                     for layer in ("Metal2", "Metal3", "Metal4"):
-                        box(layer, x0 + SOURCES[1] - 0.13, u(SOURCE_FROM + 0.15), x0 + SOURCES[1] + 0.13, u(SOURCE_FROM + SOURCE_BUS - 0.15))
+                        box(layer, x0 + x - 0.13, u(SOURCE_FROM + 0.15), x0 + x + 0.13, u(SOURCE_FROM + SOURCE_BUS - 0.15))
 
-            # Run the gate and source buses over the far dummy
+            # Run the gate bus over the far dummy
             first, last = min(real), max(real)
             near = left + (first if out < 0 else last) * PITCH + active.width() / 2 + 1.13 * out
-            box("Metal3", near, u(0.4 - GATE_BUS / 2), gate_join + LINK / 2 * -out, u(0.4 + GATE_BUS / 2))
+            box("Metal3", near, u(0.4 - GATE_BUS / 2), gate_join - out * JOIN / 2, u(0.4 + GATE_BUS / 2))
+
+            # Take the source bus straight out to its riser, stacking up once past the drain riser
             if not taps:
+                band = (u(SOURCE_FROM), u(SOURCE_FROM + SOURCE_BUS))
                 bus = (left + first * PITCH + SOURCES[0] - 0.08, left + last * PITCH + SOURCES[-1] + 0.08)
-                box("Metal1", bus[0], u(SOURCE_FROM), bus[1], u(SOURCE_FROM + SOURCE_BUS))
-                box("Metal5", min(bus[0], source_join), u(SOURCE_FROM), max(bus[1], source_join), u(SOURCE_FROM + SOURCE_BUS))
-                via(source_join, u(SOURCE_FROM + SOURCE_BUS / 2), "Metal2", "Metal5", 1, 2)
+                inner = bus[1] if out < 0 else bus[0]
+                wall = ring.right - RING - 0.3 if out < 0 else ring.left + RING + 0.3
+                box("Metal1", min(bus[0], wall), band[0], max(bus[1], wall), band[1])
+                box("Metal5", bus[0], band[0], bus[1], band[1])
+                middle = left + (last if out < 0 else first) * PITCH + SOURCES[1]
+                box("Metal2", middle, band[0], -out * (risers["source"] + SOURCE_RISER / 2), band[1])
+                vias(min(inner, wall), band[0], max(inner, wall), band[1], "Metal1", "Metal2")
                 for layer in ("Metal3", "Metal4"):
-                    box(layer, source_join - 0.13, u(SOURCE_FROM + 0.15), source_join + 0.13, u(SOURCE_FROM + SOURCE_BUS - 0.15))
+                    box(layer, clear, band[0], -out * (risers["source"] + SOURCE_RISER / 2), band[1])
+                vias(min(clear, -out * risers["gate"]), band[0], max(clear, -out * risers["gate"]), band[1], "Metal2", "Metal4")
 
-        # Join the rows' gates and sources, then leave along the spine gap
-        box("Metal3", gate_join - LINK / 2, y - TIER / 2 - 0.4, gate_join + LINK / 2, y + TIER / 2 + 0.4)
-        gate_y = y + DRAIN_GAP / 4
+        # Join the rows' gates and leave along the spine gap, widening past the drain riser
+        box("Metal3", gate_join - JOIN / 2, y - TIER / 2 - 0.4, gate_join + JOIN / 2, y + TIER / 2 + 0.4)
         far = -out * risers["gate"]
-        box("Metal3", gate_join, gate_y - LINK / 2, far, gate_y + LINK / 2)
-        vias(far - 0.7, gate_y - LINK / 2, far + 0.7, gate_y + LINK / 2, "Metal3", "TopMetal1")
-        if not taps:
-            source_y = y - DRAIN_GAP / 4
-            reach_y = TIER / 2 + SOURCE_FROM + SOURCE_BUS / 2
-            box("Metal2", source_join - LINK / 2, y - reach_y, source_join + LINK / 2, y + reach_y)
-            far = -out * risers["source"]
-            box("Metal2", source_join, source_y - LINK / 2, far, source_y + LINK / 2)
-            vias(far - SOURCE_RISER / 2 + 0.3, source_y - LINK / 2, far + SOURCE_RISER / 2 - 0.3, source_y + LINK / 2,
-                 "Metal2", "TopMetal1")
+        box("Metal3", gate_join, y - DRAIN_GAP / 2 + 0.1, clear, y + DRAIN_GAP / 2 - 0.1)
+        for layer in ("Metal3", "Metal4"):
+            box(layer, clear, y - GATE_LINK / 2, far - out * GATE_RISER / 2, y + GATE_LINK / 2)
+        edge = far + out * (GATE_RISER / 2 + 0.3)
+        vias(min(clear, edge), y - GATE_LINK / 2, max(clear, edge), y + GATE_LINK / 2, "Metal3", "Metal4")
+        for layer in ("Metal3", "Metal4"):
+            box(layer, far - GATE_RISER / 2, y - GATE_LANDING / 2, far + GATE_RISER / 2, y + GATE_LANDING / 2)
+        vias(far - GATE_RISER / 2, y - GATE_LANDING / 2, far + GATE_RISER / 2, y + GATE_LANDING / 2, "Metal3", "TopMetal1")
 
-        # Stack the drains up to the spine
+        # Land both rows' sources on the source riser through one pad
+        if not taps:
+            far = -out * risers["source"]
+            reach_y = TIER / 2 + SOURCE_FROM + SOURCE_BUS
+            for layer in ("Metal2", "Metal3", "Metal4"):
+                box(layer, far - SOURCE_RISER / 2, y - reach_y, far + SOURCE_RISER / 2, y + reach_y)
+            vias(far - SOURCE_RISER / 2, y - reach_y, far + SOURCE_RISER / 2, y + reach_y, "Metal2", "TopMetal1")
+
+        # Stack the drains up to the spine and land the spine on its riser
         xs = [left + column * PITCH + x for column in sorted(used) for x in DRAINS]
         for x in xs:
             via(x, y, "Metal1", "Metal5", 1, 2)
@@ -282,7 +299,8 @@ def array(yc, units, between, nets, risers, taps):
         spine_end = (max(xs) if out < 0 else min(xs)) - 0.3 * out
         riser = out * risers["drain"]
         box("Metal5", spine_end, y - SPINE / 2, riser + out * RISER / 2, y + SPINE / 2)
-        vias(riser - RISER / 2 + 0.2, y - SPINE / 2, riser + RISER / 2 - 0.2, y + SPINE / 2, "Metal5", "TopMetal1")
+        box("Metal5", riser - RISER / 2, y - LANDING / 2, riser + RISER / 2, y + LANDING / 2)
+        vias(riser - RISER / 2, y - LANDING / 2, riser + RISER / 2, y + LANDING / 2, "Metal5", "TopMetal1")
         tiers.append(y)
 
     # Ring the array with substrate ties
