@@ -44,14 +44,15 @@ BUS_GAP = 0.6
 JOIN = 0.8
 GATE_LINK = 1.5
 GATE_LANDING = 4.0
-LANDING = 3.0
+LANDING = 3.9
 RING = 1.0
 RISER = 2.5
 GATE_RISER = 3.0
 SOURCE_RISER = 6.0
 TM1 = 1.64
 CLEAR = 8.0
-LAND = 2.5
+LAND = 3.5
+PAD = 6.0
 GAP = 3.0
 CAP_GAP = 8.0
 
@@ -259,13 +260,13 @@ def array(yc, units, between, nets, risers, taps):
             if not taps:
                 band = (u(SOURCE_FROM), u(SOURCE_FROM + SOURCE_BUS))
                 bus = (left + first * PITCH + SOURCES[0] - 0.08, left + last * PITCH + SOURCES[-1] + 0.08)
-                inner = bus[1] if out < 0 else bus[0]
+                bus_end = bus[1] if out < 0 else bus[0]
                 wall = ring.right - RING - 0.3 if out < 0 else ring.left + RING + 0.3
                 box("Metal1", min(bus[0], wall), band[0], max(bus[1], wall), band[1])
                 box("Metal5", bus[0], band[0], bus[1], band[1])
                 middle = left + (last if out < 0 else first) * PITCH + SOURCES[1]
                 box("Metal2", middle, band[0], -out * (risers["source"] + SOURCE_RISER / 2), band[1])
-                vias(min(inner, wall), band[0], max(inner, wall), band[1], "Metal1", "Metal2")
+                vias(min(bus_end, wall), band[0], max(bus_end, wall), band[1], "Metal1", "Metal2")
                 for layer in ("Metal3", "Metal4"):
                     box(layer, clear, band[0], -out * (risers["source"] + SOURCE_RISER / 2), band[1])
                 vias(min(clear, -out * risers["gate"]), band[0], max(clear, -out * risers["gate"]), band[1], "Metal2", "Metal4")
@@ -276,8 +277,8 @@ def array(yc, units, between, nets, risers, taps):
         box("Metal3", gate_join, y - DRAIN_GAP / 2 + 0.1, clear, y + DRAIN_GAP / 2 - 0.1)
         for layer in ("Metal3", "Metal4"):
             box(layer, clear, y - GATE_LINK / 2, far - out * GATE_RISER / 2, y + GATE_LINK / 2)
-        edge = far + out * (GATE_RISER / 2 + 0.3)
-        vias(min(clear, edge), y - GATE_LINK / 2, max(clear, edge), y + GATE_LINK / 2, "Metal3", "Metal4")
+        stop = far + out * (GATE_RISER / 2 + 0.3)
+        vias(min(clear, stop), y - GATE_LINK / 2, max(clear, stop), y + GATE_LINK / 2, "Metal3", "Metal4")
         for layer in ("Metal3", "Metal4"):
             box(layer, far - GATE_RISER / 2, y - GATE_LANDING / 2, far + GATE_RISER / 2, y + GATE_LANDING / 2)
         vias(far - GATE_RISER / 2, y - GATE_LANDING / 2, far + GATE_RISER / 2, y + GATE_LANDING / 2, "Metal3", "TopMetal1")
@@ -325,9 +326,11 @@ def riser(x, y1, y2, width):
 
 
 def land(x, y, toward):
-    """End a drain riser short of a MIM's top plate and drop it onto a Metal5 tab reaching the plate at toward."""
-    vias(x - RISER / 2 + 0.2, y - 0.9, x + RISER / 2 - 0.2, y + 0.9, "Metal5", "TopMetal1")
-    box("Metal5", x - RISER / 2, y, x + RISER / 2, toward)
+    """End a drain riser short of a MIM's top plate on a pad dropping to a Metal5 tab that reaches the plate at toward."""
+    pad = (x - PAD / 2, y - LAND / 2, x + PAD / 2, y + LAND / 2)
+    box("TopMetal1", *pad)
+    box("Metal5", pad[0], min(y, toward), pad[2], max(y, toward))
+    vias(*pad, "Metal5", "TopMetal1")
 
 
 def risers_for(units):
@@ -344,7 +347,7 @@ inj_x = risers_for(INJ_UNITS)
 cross_between = 2 * (SOURCE_FROM + SOURCE_BUS) + BUS_GAP
 cross_ring, cross = array(0, CROSS_UNITS, cross_between, {"drain": ("dp", "dn"), "gate": ("xgp", "xgn"),
                           "source": ("xsp", "xsn")}, cross_x, taps=False)
-ccoup_bottom = cross_ring.top + 2.0
+ccoup_bottom = cross_ring.top + 1.5 * LAND + 0.5
 ccoup_top = ccoup_bottom + CCOUP[1]
 cneu_bottom = ccoup_top + 2.0
 cneu_top = cneu_bottom + CNEU[1]
