@@ -55,6 +55,8 @@ LAND = 3.5
 PAD = 6.0
 GAP = 3.0
 CAP_GAP = 8.0
+VSS_STRAP = 3.0
+VSS_LAYERS = ("Metal1", "Metal2", "Metal3")
 
 # Largest MIM the kit allows in one device (MIM.g), um2
 MIM_MAX = 5625
@@ -404,18 +406,26 @@ for sign, gate, source in ((-1, "xgn", "xsn"), (1, "xgp", "xsp")):
     riser(sign * cross_x["source"], high.top + 1.0, cross_ring.top - RING, SOURCE_RISER)
     tap(pad[0], low.top - 2.6, pad[1], low.top - 1.0)
     box("Metal1", pad[0], low.top - 2.6, pad[1], low.top)
-    box("Metal1", pad[0] if sign > 0 else pad[1], low.top - 2.6, 0, low.top - 1.0)
-    via(0, low.top - 1.8, "Metal1", "Metal5", 3, 2)
+    for layer in VSS_LAYERS:
+        box(layer, pad[0] if sign > 0 else pad[1], low.top - 2.6, 0, low.top - 1.0)
+    vias(min(pad), low.top - 2.6, max(pad), low.top - 1.0, "Metal1", VSS_LAYERS[-1])
     label("TopMetal1", source, sign * cross_x["source"], 0, port=False)
 
-# Tie the bias decoupling to the cross ring
-box("Metal5", -0.5, vbx.center().y, 0.5, cross_ring.bottom + RING / 2)
-via(0, cross_ring.bottom + RING / 2, "Metal1", "Metal5", 3, 2)
+# Return the rsils and the bias decoupling to the cross ring
+return_y = rdeg_y - RDEG[1] / 2 - 2.0
+for layer in VSS_LAYERS:
+    box(layer, -VSS_STRAP / 2, return_y, VSS_STRAP / 2, cross_ring.bottom + RING)
+vias(-VSS_STRAP / 2, cross_ring.bottom, VSS_STRAP / 2, cross_ring.bottom + RING, "Metal1", VSS_LAYERS[-1])
+box("Metal5", -0.5, vbx.center().y, 0.5, return_y + 0.5)
+via(0, return_y + 0.5, "Metal1", "Metal5", 3, 2)
 box("TopMetal1", -TM1 / 2, vbx_y, TM1 / 2, vbx.center().y)
 label("TopMetal1", "vbx", 0, vbx.center().y)
 
 # Join the two rings
-box("Metal1", -0.5, cross_ring.top - RING, 0.5, inj_ring.bottom + RING)
+for layer in VSS_LAYERS:
+    box(layer, -VSS_STRAP / 2, cross_ring.top - RING, VSS_STRAP / 2, inj_ring.bottom + RING)
+for ring in (cross_ring.top - RING, inj_ring.bottom):
+    vias(-VSS_STRAP / 2, ring, VSS_STRAP / 2, ring + RING, "Metal1", VSS_LAYERS[-1])
 
 # Put the envelope decoupling on top
 env = cap(CENV, 0, inj_ring.top + GAP + CENV[1] / 2 + 0.6)
