@@ -35,16 +35,4 @@ xcvbx vbx vss cap_cmim w=36.5u l=36.5u $ 2 pF, holds vbx against the gates' char
 * Envelope decoupling
 xcenv env vss cap_cmim w=57.7u l=57.7u $ 5 pF, a few ohm at 8.4 GHz beside the switches
 
-* Wire loads and MIM bottom plates
-* The coupling and neutralisation capacitors have their bottom plates on the drains.
-xcwdp dp vss cparasitic c=45f
-xcwdn dn vss cparasitic c=45f
-xcwgp gp vss cparasitic c=4f
-xcwgn gn vss cparasitic c=4f
-xcwxp xgp vss cparasitic c=3f
-xcwxn xgn vss cparasitic c=3f
-xcwsp xsp vss cparasitic c=3f
-xcwsn xsn vss cparasitic c=3f
-xcwvbx vbx vss cparasitic c=15f
-xcwenv env vss cparasitic c=40f
 .ends swale_quad
