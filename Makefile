@@ -4,9 +4,9 @@ BENCHES = func pout lock ampm startup osc loopgain driver
 SIGNOFF = signoff/swale.toml
 PYTHON_EXE ?= python3
 
-.PHONY: all layout png table test pytest signoff crossings settle kick rsil-sweep mismatch-hot clean
+.PHONY: all layout extract png table test pytest signoff crossings settle kick rsil-sweep mismatch-hot clean
 
-all: layout table
+all: extract table
 
 # Drawn quad
 layout: build/layout/swale_quad.gds
@@ -14,11 +14,18 @@ layout: build/layout/swale_quad.gds
 build/layout/swale_quad.gds: layout/swale_quad.py circuit/swale_quad.spice
 	$(PYTHON_EXE) layout/swale_quad.py
 
+# Extracted quad, fingers merged into the schematic's units
+extract: build/extracted/swale_quad_units.spice
+
+build/extracted/swale_quad_units.spice: build/layout/swale_quad.gds layout/merge_fingers.py
+	signoff extract layout/extract.toml swale_quad
+	python3 layout/merge_fingers.py build/extracted/swale_quad.spice $@
+
 # Layout picture in doc/
 png: build/layout/swale_quad.gds
 	$(PYTHON_EXE) layout/swale_quad_png.py
 
-# Typical results, schematic, no mismatch samples
+# Typical results with the extracted quad, no mismatch samples
 table:
 	signoff sim $(SIGNOFF) $(BENCHES) --corner tt --samples 0
 
@@ -28,7 +35,7 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -v tests
 
-signoff: layout
+signoff: extract
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in signoff/*.toml; do \
