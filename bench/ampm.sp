@@ -11,9 +11,10 @@ vsrcn srcn 0 dc 0 sin(0 {vleg} {fin} 0 0 180)
 rsrcn srcn inn 50
 
 * Envelope from 0.9 V down to 0.4 V in 0.1 V steps, then to 0 V
+* The step to 0 V kicks the cross-coupled gates by 0.33 V, so that plateau is held twice as long.
 venv envsrc 0 pwl(0 0.9 {hold} 0.9
 + {hold+edge} 0.8 {2*hold} 0.8 {2*hold+edge} 0.7 {3*hold} 0.7 {3*hold+edge} 0.6 {4*hold} 0.6
-+ {4*hold+edge} 0.5 {5*hold} 0.5 {5*hold+edge} 0.4 {6*hold} 0.4 {6*hold+edge} 0 {7*hold} 0)
++ {4*hold+edge} 0.5 {5*hold} 0.5 {5*hold+edge} 0.4 {6*hold} 0.4 {6*hold+edge} 0 {8*hold} 0)
 renv envsrc env 1
 vdd vdd 0 dc {vdd}
 
@@ -22,7 +23,7 @@ rout out 0 50
 
 xpa inp inn out env vdd 0 swale_pa
 
-.tran 1p {7*hold} 0 1p
+.tran 1p {8*hold} 0 1p
 .control
 set wr_singlescale
 set wr_vecnames

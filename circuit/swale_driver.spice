@@ -2,54 +2,69 @@
 .include coil.spice
 .subckt swale_driver inp inn gp gn vbn vbq vdd vss
 
-* Input termination and divider, leg p
-xrtp inp vss vss rppd w=5u l=2.25u $ 130 ohm, with the coil and divider losses gives 50 ohm at inp
-xlinp inp vss coil l=0.64n $ tunes out the divider branch at 8.4 GHz
-xcsp inp ngatep cap_cmim w=23u l=23u $ 790 fF, puts 0.4 of the input on the gates, less at the fast corner
-xrnbp ngatep vbn vss rppd w=1u l=1.3u $ 400 ohm, 1.2 ns with the 3 pF it charges
+* Input match, leg p
+xcinp inp ngatep cap_cmim w=12.5u l=12.5u $ 235 fF series arm, a match that holds for the idle and the driven input
+xlinp ngatep nmid coil l=0.7n $ resonates the lv gates, and its loss is most of the 50 ohm
+xcnp ngatep drainn cap_cmim w=5.3u l=5.3u $ 42 fF, neutralises part of the lv gate-drain feedback
 
 * Push-pull stage, leg p
-xmnp drainp ngatep vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=50 $ 50 copies of the bias unit, 2.7 mA at tt under drive
-xcpgp ngatep pgatep cap_cmim w=37u l=37u $ 2 pF, passes 0.6 of the nmos gate swing to the pmos
-xrpgp pgatep drainp vss rppd w=1u l=3.2u $ 900 ohm, holds the pmos gate at the drain level, 1.8 ns with xcpgp
-xmpp drainp pgatep vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=50 $ wide, because its gm varies less over the corners than the nmos
+xmnp drainp ngatep vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=29 $ copies of the bias unit, class AB at its density
+xccp ngatep pgatep cap_cmim w=21.6u l=21.6u $ 700 fF, passes about 0.7 of the gate swing to the pmos
+xmpp drainp pgatep vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=41 $ 2.8 times the nmos width, so the drain sits near mid-rail
+
+* Pmos gate bias from the drain level, leg p
+xrfp drainp pfiltp vss rppd w=1u l=19.1u $ 5 kohm, 0.5 ns with xcfp
+xcfp pfiltp vss cap_cmim w=8.2u l=8.2u $ 100 fF, takes the carrier off the bias
+xrpbp pgatep pfiltp vss rppd w=1u l=5.5u $ 1.5 kohm, 1.4 ns with xccp and the pmos gate
 
 * Tapped-capacitor step-up onto the injection gate, leg p
-xcstp gp drainp cap_cmim w=18.3u l=18.3u $ 500 fF, steps the drain swing up 1.5 times against the drain capacitance
-xlgtp gp gatemid coil l=0.63n $ the only coil on the gate, set a little above the peak because the swing is flattest over the corners there
+xcsp drainp gp cap_cmim w=12.75u l=12.75u $ 244 fF, steps the drain swing up about 1.65 times at tt against the drain capacitance
+xlgp gp gatemid coil l=0.47n $ the only odd-mode coil on the gate, tuned for the most swing at ss_hot
 
-* Input termination and divider, leg n
-xrtn inn vss vss rppd w=5u l=2.25u $ mirror of xrtp
-xlinn inn vss coil l=0.64n $ mirror of xlinp
-xcsn inn ngaten cap_cmim w=23u l=23u $ mirror of xcsp
-xrnbn ngaten vbn vss rppd w=1u l=1.3u $ mirror of xrnbp
+* Input match, leg n
+xcinn inn ngaten cap_cmim w=12.5u l=12.5u $ mirror of xcinp
+xlinn ngaten nmid coil l=0.7n $ mirror of xlinp
+xcnn ngaten drainp cap_cmim w=5.3u l=5.3u $ mirror of xcnp
 
 * Push-pull stage, leg n
-xmnn drainn ngaten vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=50 $ mirror of xmnp
-xcpgn ngaten pgaten cap_cmim w=37u l=37u $ mirror of xcpgp
-xrpgn pgaten drainn vss rppd w=1u l=3.2u $ mirror of xrpgp
-xmpn drainn pgaten vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=50 $ mirror of xmpp
+xmnn drainn ngaten vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=29 $ mirror of xmnp
+xccn ngaten pgaten cap_cmim w=21.6u l=21.6u $ mirror of xccp
+xmpn drainn pgaten vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=41 $ mirror of xmpp
+
+* Pmos gate bias from the drain level, leg n
+xrfn drainn pfiltn vss rppd w=1u l=19.1u $ mirror of xrfp
+xcfn pfiltn vss cap_cmim w=8.2u l=8.2u $ mirror of xcfp
+xrpbn pgaten pfiltn vss rppd w=1u l=5.5u $ mirror of xrpbp
 
 * Tapped-capacitor step-up onto the injection gate, leg n
-xcstn gn drainn cap_cmim w=18.3u l=18.3u $ mirror of xcstp
-xlgtn gn gatemid coil l=0.63n $ mirror of xlgtp
+xcsn drainn gn cap_cmim w=12.75u l=12.75u $ mirror of xcsp
+xlgn gn gatemid coil l=0.47n $ mirror of xlgp
+
+* Input centre tap
+xrnb nmid vbn vss rppd w=1u l=1.3u $ 400 ohm, 1.0 ns with the 2.6 pF it charges
+xcnb nmid vss cap_cmim w=18u l=18u $ 490 fF
 
 * Gate centre tap
+* The gates need about 0.98 V on vbq at every corner, well above the 0.75 V that the hv replica
+* gives, or their low point falls below 0 V at tt and ff_cold.
 * The trap shorts the common-mode second harmonic of the hv gates, which otherwise deepens
 * the gate low point. It carries no odd-mode signal, so it adds no resonance to the gate drive.
-xrgtb vbq gatemid vss rppd w=2u l=2u $ 290 ohm, small because vbq itself is a 2 kohm source
-xcgtm gatemid vss cap_cmim w=14.1u l=14.1u $ 300 fF, 16.8 GHz series trap with the gate coils in parallel
+xrgtb vbq gatemid vss rppd w=4u l=1.3u $ 100 ohm, small because vbq has to recharge the gates quickly once the drive starts
+xcgtm gatemid vss cap_cmim w=16u l=16u $ 384 fF, 16.8 GHz series trap with the gate coils in parallel
 
 * Wire loads and MIM bottom plates
 xcwinp inp vss cparasitic c=10f
 xcwinn inn vss cparasitic c=10f
 xcwngp ngatep vss cparasitic c=5f
 xcwngn ngaten vss cparasitic c=5f
-xcwpgp pgatep vss cparasitic c=25f
-xcwpgn pgaten vss cparasitic c=25f
+xcwpgp pgatep vss cparasitic c=15f
+xcwpgn pgaten vss cparasitic c=15f
+xcwpfp pfiltp vss cparasitic c=2f
+xcwpfn pfiltn vss cparasitic c=2f
 xcwdrp drainp vss cparasitic c=15f
 xcwdrn drainn vss cparasitic c=15f
 xcwgp gp vss cparasitic c=5f
 xcwgn gn vss cparasitic c=5f
+xcwnm nmid vss cparasitic c=3f
 xcwgtm gatemid vss cparasitic c=3f
 .ends swale_driver

@@ -3,12 +3,14 @@
 .subckt swale_load dp dn env out vss
 
 * DC feed, centre-tapped to env
-xfeedp dp env coil l=0.46n $ tunes out the quad, tuned on the whole stage for output power and AM/PM
-xfeedn dn env coil l=0.46n $ mirror of xfeedp
+* The feed puts the stage's free-running frequency about 300 MHz below the input, where the
+* locking angle stays flat over the envelope because the detuning and the lock range grow together.
+xfeedp dp env coil l=0.37n $ tunes out the extracted quad, set on the whole stage for AM/PM and output power
+xfeedn dn env coil l=0.37n $ mirror of xfeedp
 
 * Series arms
-xarmp dp ba coil l=0.8n $ keeps the balun capacitor off the drain at the harmonics
-xarmn dn bb coil l=0.8n $ mirror of xarmp
+xarmp dp ba coil l=0.5n $ keeps the balun capacitor off the drain at the harmonics; its loss adds to the feed's
+xarmn dn bb coil l=0.5n $ mirror of xarmp
 
 * Lattice balun
 * Arms of 65 ohm put 42 ohm on each of ba and bb for 50 ohm at out.

@@ -7,16 +7,16 @@
 xinjp dp gp vss vss sg13_hv_nmos w=10u l=0.45u ng=4 m=30 $ switched hard by the driver, it carries most of the output current
 xinjn dn gn vss vss sg13_hv_nmos w=10u l=0.45u ng=4 m=30 $ mirror of xinjp
 
-* Cross-coupled pair, 250 um a side
-xcrsp dp xgp xsp vss sg13_hv_nmos w=10u l=0.45u ng=4 m=25 $ oscillates alone at every corner; more width adds coil loss about as fast as gm
-xcrsn dn xgn xsn vss sg13_hv_nmos w=10u l=0.45u ng=4 m=25 $ mirror of xcrsp
+* Cross-coupled pair, 350 um a side
+xcrsp dp xgp xsp vss sg13_hv_nmos w=10u l=0.45u ng=4 m=35 $ sized for self-oscillation; more width adds coil loss about as fast as gm
+xcrsn dn xgn xsn vss sg13_hv_nmos w=10u l=0.45u ng=4 m=35 $ mirror of xcrsp
 
 * Source degeneration, 2 ohm, not bypassed
 xrdegp xsp vss vss rsil w=20u l=4.4u $ 2 ohm, 1.5 ohm of body and two 0.22 ohm heads
 xrdegn xsn vss vss rsil w=20u l=4.4u $ mirror of xrdegp
 
 * Gate coupling from the opposite drain
-xccoupp xgp dn cap_cmim w=38.2u l=38.2u $ 2.2 pF, five times the 0.44 pF gate, so the gate sees 0.83 of the drain swing
+xccoupp xgp dn cap_cmim w=38.2u l=38.2u $ 2.2 pF, about four times the gate, so the gate sees 0.8 of the drain swing
 xccoupn xgn dp cap_cmim w=38.2u l=38.2u $ mirror of xccoupp
 
 * Neutralisation, each injection gate to the opposite drain
@@ -24,8 +24,11 @@ xcneup gp dn cap_cmim w=10u l=10u $ 150 fF, sized at zero envelope, where the ch
 xcneun gn dp cap_cmim w=10u l=10u $ mirror of xcneup
 
 * Gate bias from vbx
-xrbiasp xgp vbx vss rppd w=2u l=7.4u $ 1 kohm
-xrbiasn xgn vbx vss rppd w=2u l=7.4u $ mirror of xrbiasp
+* The gates' charge after an envelope step returns through these resistors and vbx, and the
+* output phase follows the gates' mean, so the time constant is kept near 2 ns at the cost of
+* about 0.5 mW of gate loss a side.
+xrbiasp xgp vbx vss rppd w=2u l=3.6u $ 500 ohm
+xrbiasn xgn vbx vss rppd w=2u l=3.6u $ mirror of xrbiasp
 
 * Gate bias decoupling
 xcvbx vbx vss cap_cmim w=25.8u l=25.8u $ 1 pF

@@ -17,7 +17,7 @@ UNIT_W = 10
 UNIT_L = 0.45
 UNIT_FINGERS = 4
 INJ_UNITS = 30
-CROSS_UNITS = 25
+CROSS_UNITS = 35
 DUMMIES = 1
 
 # Tier sides from the top of each array
@@ -27,7 +27,7 @@ TIERS = "pnnpnppn"
 
 # Resistors and capacitors, w and l in um
 RDEG = (20, 4.4)
-RBIAS = (2, 7.4)
+RBIAS = (2, 3.6)
 CCOUP = (38.2, 38.2)
 CNEU = (10, 10)
 CVBX = (25.8, 25.8)
