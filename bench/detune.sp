@@ -1,4 +1,4 @@
-swale detune: lock range and free-running frequency under injection, 0.9 V and 0.4 V envelope
+swale detune: lock range and locking angle at a 0.9 V and a 0.4 V envelope
 .include ../circuit/swale_pa.spice
 
 * 0 dBm available in total, 0.5 mW from each 50 ohm leg

@@ -22,23 +22,23 @@ time, envelope = waves.time, waves["v(envsrc)"]
 # Find the end of each envelope plateau
 changing = np.abs(np.diff(envelope)) > 1e-6
 edges = np.flatnonzero(changing & ~np.r_[False, changing[:-1]])
-plateaus = {0.9: float(time[edges[0]]), 0.4: float(time[-1])} if edges.size == 1 else None
-if plateaus is None or abs(envelope[-1] - 0.4) > 1e-3 or abs(envelope[0] - 0.9) > 1e-3:
+if edges.size != 1 or abs(envelope[0] - 0.9) > 1e-3 or abs(envelope[-1] - 0.4) > 1e-3:
     raise phase.MeasurementError("expected one envelope step from 0.9 V to 0.4 V")
+plateaus = {0.9: float(time[edges[0]]), 0.4: float(time[-1])}
 
 # Take the locking angle of each stage, injection against drains as in the lock bench, on each plateau
-fits = {}
+angles, ranges = {}, {}
 for level, end in plateaus.items():
-    angles = []
+    angles[level] = []
     for stage, frequency in STAGES.items():
         drains = phase.fit(time, waves[f"v({stage}.dp)"] - waves[f"v({stage}.dn)"], frequency, CYCLES, end)
         gates = phase.fit(time, waves[f"v({stage}.gp)"] - waves[f"v({stage}.gn)"], frequency, CYCLES, end)
-        angles.append(phase.wrap(phase.phase_difference(gates, drains) + 180))
-    fits[level] = measure.adler(list(STAGES.values()), angles)
-    free, lock_range, offset = fits[level]
-    print(f"envelope {level:.1f} V: angles {', '.join(f'{angle:.2f}' for angle in angles)} deg; "
-          f"f_free {free / 1e9:.4f} GHz, f_L {lock_range / 1e9:.4f} GHz, offset {offset:.2f} deg")
+        angles[level].append(phase.wrap(phase.phase_difference(gates, drains) + 180))
+    ranges[level] = measure.lock_range(list(STAGES.values()), angles[level])
+    print(f"envelope {level:.1f} V: angles {', '.join(f'{angle:.2f}' for angle in angles[level])} deg; "
+          f"f_L {ranges[level] / 1e9:.4f} GHz")
 
-term = measure.detuning_term(measure.F0, fits[0.9][0], fits[0.9][1], fits[0.4][0], fits[0.4][1])
-measure.report(free_09_ghz=fits[0.9][0] / 1e9, range_09_ghz=fits[0.9][1] / 1e9, free_04_ghz=fits[0.4][0] / 1e9,
-               range_04_ghz=fits[0.4][1] / 1e9, detune_deg=term)
+# The detuning term is the locking angle's own change at 8.4 GHz, asin(D/f_L) at 0.9 V less that at 0.4 V
+middle = list(STAGES.values()).index(measure.F0)
+measure.report(range_09_ghz=ranges[0.9] / 1e9, range_04_ghz=ranges[0.4] / 1e9,
+               detune_deg=phase.wrap(angles[0.9][middle] - angles[0.4][middle]))

@@ -132,36 +132,22 @@ def loop_gain(frequency, g_on, b_on, g_off):
     return gain, crossings
 
 
-def adler(frequencies, angles):
-    """Free-running frequency, lock range and phase offset from locking angles at three or more input frequencies.
+def lock_range(frequencies, angles):
+    """Lock range from the slope of the locking angle against the input frequency.
 
-    Adler's equation with a fixed offset, sin(angle - offset) = (f - f_free) / f_L, is linear in
-    f_free, f_L cos(offset) and f_L sin(offset), so it is solved by least squares.
+    Adler's equation, sin(angle - offset) = (f - f_free) / f_L, has a slope of 1 / (f_L cos(angle - offset)),
+    so the slope gives f_L to within the cosine of the locking angle (13 % at 30 degrees).
     """
     frequencies = np.asarray(frequencies, dtype=float)
     radians = np.radians(np.asarray(angles, dtype=float))
-    if frequencies.ndim != 1 or frequencies.size < 3 or radians.shape != frequencies.shape:
-        raise phase.MeasurementError("Adler's equation needs locking angles at three or more frequencies")
+    if frequencies.ndim != 1 or frequencies.size < 2 or radians.shape != frequencies.shape:
+        raise phase.MeasurementError("the lock range needs locking angles at two or more frequencies")
     if not np.all(np.isfinite(radians)) or np.unique(frequencies).size != frequencies.size:
         raise phase.MeasurementError("locking angles must be finite and taken at different frequencies")
-    basis = np.column_stack([np.ones_like(radians), np.sin(radians), -np.cos(radians)])
-    (free, cosine, sine), *_ = np.linalg.lstsq(basis, frequencies, rcond=None)
-    lock_range = math.hypot(cosine, sine)
-    if not lock_range > 0:
-        raise phase.MeasurementError("the locking angles do not change with frequency, so there is no lock range")
-    return float(free), float(lock_range), math.degrees(math.atan2(sine, cosine))
-
-
-def detuning_term(frequency, free_high, range_high, free_low, range_low):
-    """Change of the locking angle between two envelope levels, in degrees, for an input at frequency."""
-    angles = []
-    for free, lock_range in ((free_high, range_high), (free_low, range_low)):
-        ratio = (frequency - free) / lock_range
-        if abs(ratio) >= 1:
-            raise phase.MeasurementError(f"{frequency / 1e9:.4g} GHz lies outside the lock range of "
-                                         f"{free / 1e9:.4g} GHz +- {lock_range / 1e9:.4g} GHz")
-        angles.append(math.degrees(math.asin(ratio)))
-    return angles[0] - angles[1]
+    slope = np.polyfit(frequencies, radians, 1)[0]
+    if not slope > 0:
+        raise phase.MeasurementError(f"the locking angle falls or stays flat with frequency ({slope:.3g} rad/Hz), so it is not locked")
+    return float(1 / slope)
 
 
 def time_constant(time, values, frequency, start, end, floor=1e-3):

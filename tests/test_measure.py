@@ -141,40 +141,26 @@ def test_loop_gain_refuses_a_garbled_sweep():
         measure.loop_gain(frequency, np.zeros(9), np.zeros(10), np.ones(10))
 
 
-@pytest.mark.parametrize("offset", [0.0, -35.0, 20.0])
-def test_adler_gives_back_a_known_lock(offset):
-    free, lock_range = 8.45e9, 0.5e9
+@pytest.mark.parametrize("offset", [0.0, 45.0])
+def test_lock_range_from_the_slope_of_a_known_lock(offset):
+    free, lock = 8.4e9, 1.3e9
     frequencies = np.array([8.3e9, 8.4e9, 8.5e9])
-    angles = np.degrees(np.arcsin((frequencies - free) / lock_range)) + offset
-    found = measure.adler(frequencies, angles)
-    assert found == (pytest.approx(free, rel=1e-9), pytest.approx(lock_range, rel=1e-9), pytest.approx(offset, abs=1e-6))
-    assert measure.adler(frequencies[::-1], angles[::-1]) == pytest.approx(found, rel=1e-9, abs=1e-6)
+    angles = np.degrees(np.arcsin((frequencies - free) / lock)) + offset
+    assert measure.lock_range(frequencies, angles) == pytest.approx(lock, rel=0.01)
+    assert measure.lock_range(frequencies[::-1], angles[::-1]) == pytest.approx(lock, rel=0.01)
+    detuned = np.degrees(np.arcsin((frequencies - 7.75e9) / lock))
+    assert measure.lock_range(frequencies, detuned) == pytest.approx(lock * math.cos(math.radians(30)), rel=0.01)
 
 
-def test_adler_sign_of_detuning():
-    frequencies = np.array([8.3e9, 8.4e9, 8.5e9])
-    below = measure.adler(frequencies, np.degrees(np.arcsin((frequencies - 8.35e9) / 1e9)))[0]
-    above = measure.adler(frequencies, np.degrees(np.arcsin((frequencies - 8.45e9) / 1e9)))[0]
-    assert below == pytest.approx(8.35e9) and above == pytest.approx(8.45e9)
-
-
-def test_adler_refuses_too_few_or_flat_angles():
+def test_lock_range_refuses_a_falling_angle_or_too_few_points():
+    with pytest.raises(phase.MeasurementError, match="not locked"):
+        measure.lock_range([8.3e9, 8.5e9], [10.0, 2.0])
     with pytest.raises(phase.MeasurementError):
-        measure.adler([8.3e9, 8.5e9], [1.0, 2.0])
+        measure.lock_range([8.3e9], [1.0])
     with pytest.raises(phase.MeasurementError):
-        measure.adler([8.3e9, 8.3e9, 8.5e9], [1.0, 2.0, 3.0])
+        measure.lock_range([8.3e9, 8.3e9], [1.0, 2.0])
     with pytest.raises(phase.MeasurementError):
-        measure.adler([8.3e9, 8.4e9, 8.5e9], [1.0, float("nan"), 3.0])
-
-
-def test_detuning_term_of_the_plan_case():
-    # 150 MHz at 0.9 V and 100 MHz at 0.4 V, f_L 600 MHz and 2.25 times that
-    term = measure.detuning_term(8.4e9, 8.25e9, 0.6e9, 8.3e9, 1.35e9)
-    assert term == pytest.approx(math.degrees(math.asin(0.25) - math.asin(0.1 / 1.35)), abs=1e-9)
-    assert term == pytest.approx(10.2, abs=0.1)
-    assert measure.detuning_term(8.4e9, 8.55e9, 0.6e9, 8.5e9, 1.35e9) == pytest.approx(-term, abs=1e-9)
-    with pytest.raises(phase.MeasurementError):
-        measure.detuning_term(8.4e9, 7.7e9, 0.6e9, 8.3e9, 1.35e9)
+        measure.lock_range([8.3e9, 8.5e9], [1.0, float("nan")])
 
 
 @pytest.mark.parametrize("tau", [1e-9, 3e-9])
