@@ -242,3 +242,71 @@ A fit of numerical noise
 With a stage that did not oscillate, ``osc`` fitted a tone at -238 dBm to the ringing left
 by the kick, and the frequency of that noise would have been judged. The post script now
 refuses an output below -40 dBm.
+
+Class-AB driver short of swing at ss_hot
+----------------------------------------
+
+The first class-AB driver (36 um nmos, 72 um pmos, shunt-coil input match) put 0.80 V on the
+injection gates at tt for 5.3 mW but only 0.64 V at ss_hot. Its drain swing was limited by
+current, not by the rail, and the weak ss_hot pmos held the drain 0.27 V below the rail. The
+devices are now 58 um and 164 um, the step-up capacitor is 244 fF and the gate coil is 0.47 nH,
+the value that gives the most swing at ss_hot, for 0.89 V at tt and 0.79 V at ss_hot.
+
+Injection gates below 0 V with the gates on vbq
+-----------------------------------------------
+
+With the gates biased at vbq (0.75 V at tt, 0.70 V at ff_cold), a swing of 0.92 V at tt and 0.99 V
+at ff_cold took the gate low point to -0.22 V and -0.35 V, and the driver drew 11.6 mW at ff_cold.
+The gates need about 0.98 V at every corner, which the bias block now provides from one injection
+unit at 300 uA. The higher level
+also raises the hv gate capacitance at ff_cold, which detunes the gate network there, so the swing
+at ff_cold falls to 0.85 V and the driver power to 9.1 mW.
+
+Input match that held only under drive
+--------------------------------------
+
+A series capacitor and shunt coil chosen from the driven gate voltages matched the input to 45 dB
+at tt, but the idle input (the small-signal deck) had a return loss of 9.9 dB at tt and 7.5 dB at
+ff_cold, because the lv gate capacitance grows under drive. The two values are now chosen for the
+worst of the idle and driven inputs over the four corners, which leaves at least 10.9 dB idle and
+12 dB driven.
+
+Pmos gate biased from its own drain
+-----------------------------------
+
+A 1.5 kohm resistor from each pmos gate to its own drain carries the drain and gate swings in
+anti-phase, and cost 0.025 V of injection-gate swing at tt. Taking the pmos bias from the
+midpoint of two resistors across the drains removed that loss, but its common-mode resistance
+and capacitance came to over 3 ns. The pmos gate is now biased from its own drain level through
+a 5 kohm, 100 fF low-pass (0.5 ns) and 1.5 kohm (1.4 ns with the coupling capacitor).
+
+Lock drift from the gate-bias dip
+---------------------------------
+
+When the drive starts, the hv gates draw charge from vbq and their DC level dips by about 40 mV.
+With a 500 ohm vbq source and 290 ohm at the gate centre tap it recovered with a time constant
+of about 2 ns, and the lock bench read 1.01 degrees of drift at ss_cold, over its 1 degree
+bound. The centre-tap resistor is now 100 ohm, and the drift is at most 0.79 degree with a 500
+ohm source and 0.46 degree with 150 ohm.
+
+Gate network that pulls the oscillator
+--------------------------------------
+
+The driver's gate network resonates near 8.0 GHz at the idle point, close to the quad's own tank,
+and the injection pair and the 150 fF neutralisation couple the two. The quad's free-running
+frequency rose from 8.37 GHz with the previous driver to 8.63 GHz at tt (8.80 GHz at ss_hot).
+Moving the gate coil to 0.53 nH brings it back to 8.45 GHz but cuts the gate swing to 0.70 V, so
+the driver keeps 0.47 nH and the feed of the load network was retuned instead.
+
+AM/PM from the gate network
+---------------------------
+
+With this driver the output phase moves by 35 degrees between a 0.9 V and a 0.4 V envelope at tt.
+The gate phase against the input accounts for 21 degrees of it, because the injection pair's input
+admittance changes with the drain swing and the gate network is resonant. The quad's own locking
+angle gives the other 14 degrees, and an ideal 0.88 V gate drive on the same quad gives 12 degrees.
+A 1.5 kohm damping resistor across the gates changed the spread by less than 1 degree and cost
+0.1 V of swing. On the extracted quad, with the feed set for a free-running frequency below the
+input and the gate coil at 0.47 nH, AM/PM at tt is 8.2 degrees. A gate coil of 0.40 to 0.43 nH
+gives 0.83 to 0.91 V of swing and 9.0 to 9.2 dBm, but 18 to 23 degrees of AM/PM, so the coil stays
+at 0.47 nH.
