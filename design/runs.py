@@ -18,11 +18,13 @@ def sim(config, benches, corner, *options, root=ROOT):
     command = ["signoff", "sim", config, *benches, "--corner", corner, "--samples", "0", *options]
     print(" ".join(command), flush=True)
     done = subprocess.run(command, cwd=root, capture_output=True, text=True)
-    print(done.stdout.strip(), flush=True)
-    if done.returncode != 0:
-        raise RunError(f"signoff sim failed in {root}: {done.stderr.strip()}")
-    name = Path(config).stem
-    return Path(root) / "build" / "signoff" / f"{name}.sim.{'+'.join(benches)}" / "spec"
+    print(done.stdout.strip(), done.stderr.strip(), sep="\n", flush=True)
+
+    # A missed row also ends signoff sim with a non-zero status, so only a missing folder is an error here
+    folder = Path(root) / "build" / "signoff" / f"{Path(config).stem}.sim.{'+'.join(benches)}" / "spec"
+    if not folder.is_dir():
+        raise RunError(f"signoff sim wrote no runs in {folder}")
+    return folder
 
 
 def figures(folder):
