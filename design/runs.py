@@ -6,6 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$", re.M)
+MEASURE = re.compile(r"^([a-z][a-z0-9_]*) += +(\S+) +from=", re.M)
 STEP = re.compile(r"^envelope (\d\.\d+) V: +(-?[\d.]+) dBm, phase +(-?[\d.]+) deg$", re.M)
 
 
@@ -28,13 +29,16 @@ def sim(config, benches, corner, *options, root=ROOT):
 
 
 def figures(folder):
-    """Figures printed by a bench's post script in one run folder, by name."""
-    log = Path(folder) / "post.log"
-    if not log.is_file():
-        raise RunError(f"{log}: no post log; the run failed or did not start")
-    found = {name: float(value) for name, value in FIGURE.findall(log.read_text())}
+    """Figures of one run folder by name, from the post script or, for a bench without one, from its measures."""
+    post, run = Path(folder) / "post.log", Path(folder) / "run.log"
+    if post.is_file():
+        found = {name: float(value) for name, value in FIGURE.findall(post.read_text())}
+    elif run.is_file():
+        found = {name: float(value) for name, value in MEASURE.findall(run.read_text())}
+    else:
+        raise RunError(f"{folder}: no log; the run failed or did not start")
     if not found:
-        raise RunError(f"{log}: no figures; see the log for the failure")
+        raise RunError(f"{folder}: no figures; see the logs for the failure")
     return found
 
 
