@@ -15,6 +15,7 @@ from runs import ROOT, figures, sim  # noqa: E402
 
 CORNERS = ["tt", "ss_hot"]
 DEGENERATION = re.compile(r"^(xrdeg[pn] xs[pn] vss vss rsil) w=(\S+)u l=(\S+)u", re.M)
+DRAWN = re.compile(r"^RDEG = \(\S+, \S+\)$", re.M)
 SHEET, HEAD = 7.0, 4.5
 
 
@@ -33,12 +34,17 @@ def variant(name, width, length):
         shutil.copy2(ROOT / file, root / file)
     quad = root / "circuit" / "swale_quad.spice"
     quad.write_text(DEGENERATION.sub(rf"\1 w={width:g}u l={length:g}u", quad.read_text()))
+    script = root / "layout" / "swale_quad.py"
+    script.write_text(DRAWN.sub(f"RDEG = ({width:g}, {length:g})", script.read_text()))
+
+    # Draw and extract the quad with its new degeneration
+    subprocess.run(["make", "extract"], cwd=root, check=True, capture_output=True)
     return root
 
 
 def measure(point):
     name, width, length = point
-    folder = sim("signoff/swale.toml", ["pout", "ampm"], ",".join(CORNERS), "--schematic", root=variant(name, width, length))
+    folder = sim("signoff/swale.toml", ["pout", "ampm"], ",".join(CORNERS), root=variant(name, width, length))
     return name, {corner: figures(folder / "pout" / corner) | figures(folder / "ampm" / corner) for corner in CORNERS}
 
 
@@ -46,7 +52,7 @@ def measure(point):
 width, length = (float(value) for value in DEGENERATION.search((ROOT / "circuit" / "swale_quad.spice").read_text()).groups()[1:])
 drawn = resistance(width, length)
 twice = (2 * drawn - 2 * HEAD / width) * (width + 0.01) / SHEET
-points = [("shorted", 200.0, 0.5), ("drawn", width, length), ("twice", width, round(twice, 2))]
+points = [("least", 60.0, 0.5), ("drawn", width, length), ("twice", width, round(twice, 2))]
 
 with ThreadPoolExecutor(max_workers=len(points)) as pool:
     results = dict(pool.map(measure, points))

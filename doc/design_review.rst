@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first transistor-level design, by
-reviewers who had only the specification, the locked limits and the plan. Each finding
-below is a failing case worked by hand, with its severity, the fix taken and the test or
-run that covers it. "Exists" says whether that test or run is in the project now.
+The plan was reviewed before and during the first transistor-level design, by reviewers
+who had only the specification, the locked limits and the plan. The first stage was then
+measured as a whole, and the plan was revised from those measurements and reviewed again.
+Each finding below is a failing case, with its severity, the fix taken and the test or run
+that covers it. "Exists" says whether that test or run is in the project now.
 
 Plan review
 -----------
@@ -44,14 +45,16 @@ Plan review
        ff_cold.
      - major
      - Driver budget 12 mW, lv cascode allowed, injection width sized first.
-     - ``make driver-check`` (ff_cold stress, ss_hot swing), ``pout`` DC by supply
+     - ``driver`` bench at every corner (lv stress, gate swing, driver power), ``pout`` DC by
+       supply
      - yes
    * - The quad's drain capacitance is two to four times the class-E ceiling, so the
        output chain loses more than planned.
      - major
      - Network loss budget 2 dB, output 9 dBm, drain efficiency 50 %, PAE 18 %.
-     - ``pout`` printing drain power and drain efficiency
-     - yes (turn-on bench not built)
+     - ``pout`` printing drain power, drain efficiency and the drain voltage at the injection
+       switch's turn-on (``turnon_share``) at every corner
+     - yes
    * - A clipped OFDM record spends most of its samples below 0.4 V, where the plan had
        no block data.
      - major
@@ -69,8 +72,10 @@ Plan review
      - major
      - Small deterministic kick through a resistor; a hundred-times kick must settle to
        the same output; a decaying record is refused.
-     - ``osc``, phase test with a decaying tone
-     - yes (large-kick bench not built)
+     - ``osc``, phase test with a decaying tone, ``make kick`` (a kick a hundred times
+       larger settles to the same output and frequency within 0.01 dB at tt, ss_cold and
+       ff_cold; at ss_hot neither kick starts an oscillation)
+     - yes
    * - The first plan's runs came to 188 core-minutes, beyond a 2-core CI machine.
      - major
      - Per-bench CPU budgets, simulated time cut to settling plus measured cycles.
@@ -121,3 +126,133 @@ Second review
        input-referred phase for AM/PM.
      - ``model`` bench (``pout`` and ``lock`` already save the gate and drain nodes)
      - no, model not built
+
+Review of the first transistor-level stage
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 20 8
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - The cross-coupled pair is a weak oscillator: loop gain 1.21 at tt and 0.70 at
+       ss_hot, free-running at 7.78 GHz, no oscillation at ss_hot.
+     - blocker
+     - ``vbx`` from a replica of the pair's own unit at 250 uA a unit, pmos mirrors that
+       hold their current at the 1.08 V rail, a 350 um pair. A loop gain of 2 is out of
+       reach with these devices at 2 dB of network loss (``doc/failures.rst``, "Oscillator
+       that cannot do the work"), and the stage does not oscillate at ss_hot.
+     - ``loopgain`` with the ``loop_gain`` and ``single_mode`` rows, ``osc`` with the
+       ``self_oscillation`` and ``free_running`` rows
+     - yes (rows open)
+   * - The stage is driven by its injection pair at a large locking angle, the switch turns
+       on at 99 % of the drain peak, and the driver draws 20 mW.
+     - blocker
+     - A class-AB driver of 6 mW that switches a 300 um injection pair. The balance was
+       tried the other way, with a small injection pair, and lost output, efficiency and
+       AM/PM. The switch still turns on near the drain peak, because the free-running
+       frequency is held below the input for flat AM/PM.
+     - ``pout`` (``turnon_share``, DC by supply) with the ``injection_turn_on`` row,
+       ``driver`` with the ``driver_power`` row
+     - yes (turn-on row open)
+   * - A second mode at 6.31 GHz at ff_cold, made by the driver's gate network through the
+       injection pair.
+     - blocker
+     - One odd-mode coil on each gate, and the injection pair's gate-drain capacitance
+       neutralised.
+     - ``loopgain`` (every susceptance crossing and its gain) with the ``single_mode`` row,
+       ``osc`` at every corner
+     - yes
+   * - AM/PM grows with rsil in an injection-driven stage.
+     - major
+     - The rsil value is chosen from a sweep on the final stage.
+     - ``make rsil-sweep``, ``doc/rsil_sweep.csv`` and ``doc/rsil_sweep.png``
+     - yes
+   * - Feedthrough at zero envelope only 15 dB below the 0.9 V output.
+     - blocker
+     - 150 fF from each injection gate to the opposite drain, sized at zero envelope.
+     - ``ampm`` stepping to 0 V with the ``feedthrough`` row; the model's floor term
+     - yes (model not built)
+   * - Readings not settled: the phase still moves 0.1 to 0.15 degree per ns at the end of
+       each ``ampm`` step.
+     - major
+     - ``vbx`` from four replica units at 1 mA and 500 ohm gate-bias resistors, ``vbn`` and
+       ``vbq`` from stiffer replicas, 12 ns holds and a 24 ns plateau at 0 V.
+     - ``make settle`` (``doc/settling.csv``), the ``bias_settling`` row
+     - yes (ss_cold and the row open)
+   * - Injection-gate low point -0.24 V at ff_cold.
+     - major
+     - ``vbq`` at about 0.99 V from one injection unit at 300 uA, which holds the low point
+       above 0 V at the driver's swing.
+     - ``driver`` with the ``gate_low`` row
+     - yes
+   * - A runner of the project's own beside ``signoff sim``, and a netlist reader that a flat
+       extracted quad would defeat.
+     - major
+     - The ``driver`` bench. Benches probe nets by name, and the drawn quad labels them.
+     - ``driver`` bench, the extracted quad in every row
+     - yes
+   * - The quad is 110 repeated instances, and ``ampm`` costs 114 s.
+     - minor
+     - ``m=`` on the kit transistors, and the extracted quad's fingers merged back into units.
+     - CPU seconds per bench in the README
+     - yes
+   * - The block diagram drew ``vbx`` into the driver and ``env`` into the quad.
+     - minor
+     - Diagram fixed.
+     - Reading
+     - yes
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 20 8
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - Detuning at the corners turns into AM/PM through the lock range's growth at low
+       envelope.
+     - blocker
+     - The lock range is 1.3 GHz at tt, and the free-running frequency is placed where the
+       detuning grows in step with the lock range, which keeps the locking angle's own change
+       at 8.4 GHz to -2.0 degrees at tt. The trim is not built, because the remaining AM/PM at
+       the slow corners comes from the gate phase, not the detuning.
+     - ``detune`` with the ``lock_range`` and ``detuning`` rows, ``ampm`` at every corner
+     - yes (rows open at ss_cold)
+   * - Class-E stress from a long conduction angle at the optimum duty.
+     - blocker
+     - The stage runs far below the class-E optimum. The largest terminal pair is 1.71 V at
+       ff_cold, so no duty limit is needed.
+     - ``pout`` with the ``quad_stress_budget`` row at every corner (``injection_duty``
+       printed)
+     - yes
+   * - A 0.1 V envelope step moves the cross-coupled gates by 80 mV, and a 19 ns bias time
+       constant leaves about 1 degree after 10 ns.
+     - major
+     - As for the readings above.
+     - ``make settle``, the ``bias_settling`` row, the ``func`` envelope steps
+     - yes
+   * - CPU of a ten-level ``ampm`` and of the model.
+     - major
+     - ``m=``, merged extraction, ``ampm`` steps 0.9 to 0.4 V and 0 V.
+     - CPU seconds per bench and the CI wall time in the README
+     - yes
+   * - ``m=`` draws width and length mismatch once for all copies.
+     - minor
+     - Accepted as pessimistic.
+     - ``ampm_mismatch``
+     - yes
+   * - Lock range and feedthrough both grow with the injection pair's width.
+     - major
+     - Neutralisation, checked at 0.9 V for loop gain and lock range.
+     - ``ampm`` (``feedthrough_db``), ``lock`` at both edges, ``loopgain``
+     - yes
