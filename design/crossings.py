@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Shortest bench of each block at the crossings of the specification's ranges"""
 
+# Generates doc/crossings.csv
+
 from runs import ROOT, RunError, figures, sim
 
 CORNERS = ["ss_cold_bcs", "ff_hot_low", "tt_res_wcs_cap_bcs", "tt_res_bcs_cap_wcs"]

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Self-oscillation from the CI kick and from one a hundred times larger"""
 
+# Generates doc/kick.csv
+
 import sys
 
 from runs import ROOT, RunError, figures, sim

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """AM/PM, output power and PAE against the degeneration resistor"""
 
+# Generates doc/rsil_sweep.csv and doc/rsil_sweep.png
+
 import re
 import shutil
 import subprocess
@@ -52,7 +54,7 @@ def measure(point):
 width, length = (float(value) for value in DEGENERATION.search((ROOT / "circuit" / "swale_quad.spice").read_text()).groups()[1:])
 drawn = resistance(width, length)
 twice = (2 * drawn - 2 * HEAD / width) * (width + 0.01) / SHEET
-points = [("least", 60.0, 0.5), ("drawn", width, length), ("twice", width, round(twice, 2))]
+points = [("least", width, 0.5), ("drawn", width, length), ("twice", width, round(twice, 2))]
 
 with ThreadPoolExecutor(max_workers=len(points)) as pool:
     results = dict(pool.map(measure, points))

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Settled readings: ampm and pout with every hold doubled"""
 
+# Generates doc/settling.csv
+
 import sys
 
 from runs import ROOT, figures, sim, steps
