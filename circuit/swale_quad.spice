@@ -11,9 +11,9 @@ xinjn dn gn vss vss sg13_hv_nmos w=10u l=0.45u ng=4 m=30 $ mirror of xinjp
 xcrsp dp xgp xsp vss sg13_hv_nmos w=10u l=0.45u ng=4 m=35 $ sized for self-oscillation; more width adds coil loss about as fast as gm
 xcrsn dn xgn xsn vss sg13_hv_nmos w=10u l=0.45u ng=4 m=35 $ mirror of xcrsp
 
-* Source degeneration, 2 ohm, not bypassed
-xrdegp xsp vss vss rsil w=20u l=4.4u $ 2 ohm, 1.5 ohm of body and two 0.22 ohm heads
-xrdegn xsn vss vss rsil w=20u l=4.4u $ mirror of xrdegp
+* Source degeneration, 0.62 ohm, not bypassed
+xrdegp xsp vss vss rsil w=20u l=0.5u $ 0.62 ohm, mostly the two heads; more degeneration steepened AM/PM in the sweep
+xrdegn xsn vss vss rsil w=20u l=0.5u $ mirror of xrdegp
 
 * Gate coupling from the opposite drain
 xccoupp xgp dn cap_cmim w=38.2u l=38.2u $ 2.2 pF, about four times the gate, so the gate sees 0.8 of the drain swing

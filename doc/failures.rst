@@ -310,3 +310,15 @@ A 1.5 kohm damping resistor across the gates changed the spread by less than 1 d
 input and the gate coil at 0.47 nH, AM/PM at tt is 8.2 degrees. A gate coil of 0.40 to 0.43 nH
 gives 0.83 to 0.91 V of swing and 9.0 to 9.2 dBm, but 18 to 23 degrees of AM/PM, so the coil stays
 at 0.47 nH.
+
+Degeneration that steepens AM/PM
+--------------------------------
+
+The rsil in the cross-coupled sources was meant to hold the free-running frequency still
+over the envelope. On the final stage with the extracted quad (``make rsil-sweep``,
+``doc/rsil_sweep.csv``) it does the opposite: 0.62, 1.99 and 3.98 ohm give 6.2, 8.2 and 10.6
+degrees of AM/PM at tt and 12.9, 15.7 and 18.8 degrees at ss_hot, and each step costs about
+0.2 dB of output and 0.4 points of PAE. The degeneration lowers the pair's gm, which narrows
+the margin over the tank loss and lets the pair's capacitance, not its current, set the
+free-running frequency at low envelope. The rsil stays, at 0.62 ohm, the least that the
+drawn resistor holds (its two heads are 0.45 ohm of it).

@@ -26,7 +26,7 @@ DUMMIES = 1
 TIERS = "pnnpnppn"
 
 # Resistors and capacitors, w and l in um
-RDEG = (20, 4.4)
+RDEG = (20, 0.5)
 RBIAS = (2, 3.6)
 CCOUP = (38.2, 38.2)
 CNEU = (10, 10)
