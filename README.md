@@ -3,124 +3,159 @@
 swale is the power amplifier of a polar transmitter for an X-band OFDM radio on IHP
 SG13G2. The phase path arrives as a constant-envelope 8.4 GHz carrier on a differential
 input, and the amplitude path is the envelope supply `env`, which feeds the switching
-stage through the centre tap of its load network. The stage is an injection-locked
-class-E quad: a cross-coupled hv pair with rsil source degeneration oscillates on its
-own, and an hv injection pair, driven by an lv driver, locks it to the input. The output
-amplitude follows `env` from 0 to 0.9 V.
+stage through the centre tap of its load network, so the output amplitude follows `env`
+from 0 to 0.9 V. The stage is an injection-locked class-E quad: a cross-coupled hv pair
+with rsil source degeneration oscillates on its own, and an hv injection pair, switched by
+an lv class-AB driver, locks it to the input. The quad is drawn, and every row that names
+the extracted core simulates it.
 
 ```
- vdd 1.2 V ──┬───────────────────────┐             env 0..0.9 V (1 ohm source)
-             │                       │                   │
-        ┌────┴────┐  vbn, vbq   ┌────┴─────┐        ┌────┴──────┐
-        │  bias   ├────────────►│  driver  │  gp,gn │   quad    │ dp,dn ┌──────────┐
-        │         ├──── vbx ───►│  (lv)    ├───────►│   (hv)    ├──────►│   load   ├──► out 50 ohm
-        └─────────┘   inp,inn ─►└──────────┘        │ rsil, cmim│◄──────┤ network  │
-                     (50 ohm a leg)                 └───────────┘  env  └──────────┘
+   vdd 1.2 V                                   env 0..0.9 V (bench source, 1 ohm)
+      │                                              │
+      ├───────────────────┐             ┌────────────┴────────────┐
+ ┌────┴─────┐ vbn,vbq ┌───┴──────┐ gp,gn┌┴───────────┐  dp,dn  ┌──┴───────┐
+ │   bias   ├────────►│  driver  ├─────►│    quad    ├────────►│   load   ├──► out 50 ohm
+ │          ├──┐      │   (lv)   │      │    (hv)    │         │ network  │
+ └──────────┘  │      └────▲─────┘      └─────▲──────┘         └──────────┘
+               │ vbx       │ inp,inn          │
+               └───────────┼──────────────────┘
+                     (bench, 50 ohm a leg)
 ```
 
 ## Results
 
-Schematic figures at the typical corner (tt, 1.2 V, 27 C), 0.9 V envelope, 0 dBm
-available input at 8.4 GHz, from `build/signoff/swale/spec/table.md` of the CI run
-(`.ci/run` on a clean clone, empty HOME) of commit 78fa35f, whose circuits and benches
-are the ones here. No layout is drawn yet, so nothing here comes from an extracted
-netlist.
+Figures by corner with the extracted quad, 0.9 V envelope and 0 dBm available input at
+8.4 GHz unless a line says otherwise. They come from `signoff sim` of every bench at the
+four corners on commit 17a1086, whose circuits are the ones here, and agree with the rows of
+`build/signoff/swale/spec/table.md` in the CI run (`.ci/run` on a clean clone with an empty
+HOME). The bias, driver and load are schematics with estimated wire loads.
 
-| Row | Limit | Typical | Worst corner | Status |
+| Figure | Bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Output power (dBm) | `pout` | 8.77 | 7.14 | 9.10 | 9.72 |
+| Output power after power-up (dBm) | `func` | 8.61 | 6.70 | 8.92 | 9.69 |
+| PAE (%) | `pout` | 15.7 | 13.1 | 19.4 | 16.8 |
+| Envelope DC power, 1 ohm included (mW) | `pout` | 34.1 | 26.7 | 32.0 | 39.3 |
+| Driver rail DC power, driver and bias (mW) | `pout` | 7.56 | 5.17 | 4.77 | 10.43 |
+| Driver DC power (mW) | `driver` | 5.97 | 4.13 | 3.89 | 8.34 |
+| Bias DC power (mW) | `startup` | 1.59 | 1.04 | 0.89 | 2.10 |
+| Quad drain efficiency (%) | `pout` | 38.1 | 33.0 | 43.7 | 42.3 |
+| Load network loss, drains to `out` (dB) | `pout` | 2.12 | 2.12 | 2.12 | 2.19 |
+| Loop gain of the cross-coupled pair at 8.4 GHz | `loopgain` | 1.35 | 1.01 | 1.52 | 1.68 |
+| Free-running frequency with no input (GHz) | `osc` | 8.00 | none settled | 8.18 | 7.90 |
+| Output with no input (dBm) | `osc` | 6.4 | none settled | 7.4 | 8.0 |
+| Lock range f_L at 0.9 V and 0.4 V (GHz) | `detune` | 1.20, 1.85 | 1.21, 1.77 | not settled | 1.30, 2.02 |
+| Detuning term (degrees) | `detune` | -0.73 | -4.03 | not settled | 0.93 |
+| AM/PM spread, 0.4 to 0.9 V (degrees) | `ampm` | 6.2 | 12.9 | 9.8 | 3.5 |
+| Feedthrough at 0 V against 0.9 V (dB) | `ampm` | -29.2 | -28.4 | -32.5 | -30.5 |
+| Phase drift at 8.2 and 8.6 GHz (degrees) | `lock` | 0.46, 0.10 | 0.45, 0.27 | 1.01, 0.95 | 0.17, 0.09 |
+| Largest quad terminal pair (V) | `pout` | 1.63 | 1.64 | 1.63 | 1.72 |
+| Largest lv terminal pair (V) | `driver` | 1.17 | 1.07 | 1.08 | 1.30 |
+| Injection-gate swing and low point (V) | `driver` | 0.66, 0.27 | 0.65, 0.31 | 0.72, 0.17 | 0.67, 0.17 |
+| Drain voltage at injection turn-on, share of peak | `pout` | 0.999 | 1.000 | 0.989 | 0.979 |
+| Slowest bias node after an envelope step (ns) | `ampm` | 6.9 | 8.5 | 7.3 | 5.7 |
+
+The rows met at every corner are the quad stress (1.72 V against 3.3 V), DC power at tt
+(41.6 mW against 55 mW), bias start-up (33 uA at the least), AM/PM at tt with its eight
+mismatch samples (4.7 to 9.7 degrees), and the project's own rows on driver power, gate low
+point, lv stress, the 3.1 V quad budget, feedthrough and a single mode. The specification's
+rows missed are output power, PAE and AM/PM at ss_hot, self-oscillation at ss_hot, lock at
+ss_cold (1.007 degrees at 8.2 GHz), and EVM and model agreement, whose model is not built.
+Every open item, with its reason, is in `signoff/pending`, which `make test` prints. Only
+`SIGNOFF PASS` is signed off. Until then the last line of a run is `SIGNOFF OPEN`
+(everything that fails is on the open list) or `SIGNOFF FAIL`.
+
+The stage trades AM/PM against output power and efficiency through one setting, the
+free-running frequency. With no input it falls by about 240 MHz from a 0.9 V to a 0.4 V
+envelope, while the lock range grows about 1.5 times, so the locking angle holds still only
+when the oscillator sits below the input. The feed coil puts it there, about 400 MHz below
+8.4 GHz at tt, at the cost of the injection switch turning on late in the drain swing.
+`doc/failures.rst` records the trade and the balance that was tried the other way.
+
+### Schematic against extracted
+
+The extracted quad carries about 120 fF of wiring on each drain, which the schematic of a
+drawn block no longer estimates. The load is tuned for the extracted quad, so the schematic
+stage free-runs about 550 MHz higher. There it meets output power, PAE and self-oscillation at
+every corner, and loses its AM/PM flatness. `signoff sim ... --schematic` of the same benches
+on the same commit gives:
+
+| Figure | Schematic, tt | Extracted, tt | Schematic, ss_hot | Extracted, ss_hot |
 |---|---|---|---|---|
-| Whole circuit powers up, locks and delivers, typical corner | at least 8 dBm | 9.28 dBm | | met |
-| Whole circuit powers up, locks and delivers, every corner | at least 8 dBm | 9.28 dBm | 7.68 dBm at ss_hot | missed at ss_hot |
-| Output power | at least 8 dBm | 9.14 dBm | 7.47 dBm at ss_hot | missed at ss_hot |
-| Largest quad terminal-pair voltage | at most 3.3 V | 1.84 V | 2.03 V at ff_cold | met |
-| PAE | at least 15 % | 16.5 % | 14.3 % at ss_hot | missed at ss_hot |
-| PAE, stretch | at least 22 % | 16.5 % | | missed |
-| DC power, typical corner | at most 55 mW | 43.6 mW | | met |
-| Phase drift over the last 20 cycles, 8.2 and 8.6 GHz | at most 1 degree | 0.37 degree | 0.91 degree at ff_cold, 8.6 GHz | met |
-| Phase drift, 8.0 and 8.8 GHz, stretch | at most 1 degree | 0.47 degree | 0.72 degree at ff_cold, 8.8 GHz | met |
-| AM/PM spread, 0.4 to 0.9 V | at most 10 degrees | 6.4 degrees | 11.1 degrees at ss_hot | missed at ss_hot |
-| AM/PM spread, 8 mismatch samples | at most 10 degrees | 6.1 to 6.9 degrees | | met |
-| Bias reference current after a 10 ns and a 10 us ramp | at least 10 uA | 63.1 uA | 38.8 uA at ss_cold | met |
-| Output power with no input | at least 0 dBm | 4.0 dBm | no oscillation at ss_hot | missed at ss_hot |
-| EVM, model | at most -25 dB | | | model not built |
-| Model AM/PM agreement | at most 2 degrees | | | model not built |
+| Output power (dBm) | 9.69 | 8.77 | 8.43 | 7.14 |
+| Output power after power-up (dBm) | 9.62 | 8.61 | 8.05 | 6.70 |
+| PAE (%) | 20.3 | 15.7 | 18.2 | 13.1 |
+| AM/PM spread (degrees) | 31.8 | 6.2 | 43.3 | 12.9 |
+| Free-running frequency (GHz) | 8.55 | 8.00 | 8.70 | none settled |
+| Loop gain at 8.4 GHz | 1.58 | 1.35 | 1.09 | 1.01 |
+| Injection-gate swing (V) | 0.89 | 0.66 | | 0.65 |
+| Detuning term (degrees) | -10.5 | -0.73 | | -4.03 |
 
-Only `SIGNOFF PASS` is signed off. Until then the last line of a run is `SIGNOFF OPEN`
-(everything that fails is on the open list) or `SIGNOFF FAIL`. The open items, with their
-reasons, are in `signoff/pending`, which `make test` prints.
+At ss_cold and ff_cold the schematic gives 9.85 and 10.36 dBm, 23.3 and 20.5 % PAE, and 37.0
+and 22.8 degrees of AM/PM, and its gate low point at ff_cold is -0.09 V.
 
-### Further figures
+### Mismatch, crossings, settling and the degeneration
 
-Each comes from the schematic at tt unless it names a corner.
-
-| Figure | Value | Run |
+| Run | What it shows | Result |
 |---|---|---|
-| Envelope DC power (source, 1 ohm included) | 22.9 mW | `pout` |
-| Driver rail DC power, driver and bias | 20.7 mW | `pout` |
-| Driver DC power alone | 20.3 mW | `make driver-check` |
-| Bias DC power | 0.35 mW | `startup` |
-| Drain power into the load network | 13.2 mW | `pout` |
-| Quad drain efficiency (drain power over quad DC) | 60.5 % | `pout` |
-| Load network loss, drains to `out` | 2.08 dB | `pout` |
-| Injection-gate swing and low point | 0.93 V, -0.13 V | `make driver-check` |
-| Injection-gate swing at ss_hot | 0.76 V | `make driver-check` |
-| Largest lv terminal pair at ff_cold | 1.23 V | `make driver-check` |
-| Free-running frequency and power | 7.78 GHz, 4.0 dBm | `osc` |
-| Free-running at ss_cold | 7.96 GHz, 3.9 dBm | `osc` |
-| Free-running at ss_hot | no oscillation | `osc` |
-| Free-running at ff_cold | 6.31 GHz, 9.0 dBm (a lower mode) | `osc` |
+| `ampm_mismatch` at tt, 8 samples (CI) | AM/PM with mismatch | 4.7 to 9.7 degrees, met |
+| `make mismatch-hot`, 8 samples at ss_hot | AM/PM with mismatch | 11.8 to 16.0 degrees, all above 10 |
+| `make kick` (`doc/kick.csv`) | The CI kick and one a hundred times larger | the same output and frequency at tt, ss_cold and ff_cold (6.45, 7.37 and 8.02 dBm); no settled oscillation at ss_hot from either |
+| `make crossings` (`doc/crossings.csv`) | Each block's shortest bench at the four crossings | every block works; the fast, hot, low-supply crossing gives 7.46 dBm and 11.9 % PAE, and high-capacitance passives 14.8 % PAE |
+| `make settle` (`doc/settling.csv`) | Every `ampm` hold and the `pout` run doubled | the largest phase move is 0.20 degree at tt and ff_cold and 0.30 at ss_hot, but 0.55 at ss_cold, where `vbn` creeps by 3.6 mV over the run; output power moves by at most 0.007 dB |
+| `make rsil-sweep` (`doc/rsil_sweep.csv`, `doc/rsil_sweep.png`) | AM/PM, output and PAE against rsil | more degeneration, more AM/PM |
 
-The driver figures come from `make driver-check` and the bias power from `startup`, run
-by hand on the same circuits.
+The rsil sweep was run on the extracted quad at tt and ss_hot, each value drawn and
+extracted:
+
+| rsil (ohm) | AM/PM at tt (deg) | Pout at tt (dBm) | PAE at tt (%) | AM/PM at ss_hot (deg) | Pout at ss_hot (dBm) | PAE at ss_hot (%) |
+|---|---|---|---|---|---|---|
+| 0.62 | 6.16 | 8.77 | 15.7 | 12.87 | 7.14 | 13.1 |
+| 1.99 | 8.19 | 8.59 | 15.3 | 15.66 | 6.91 | 12.6 |
+| 3.98 | 10.61 | 8.38 | 14.9 | 18.81 | 6.63 | 12.0 |
+
+The degeneration does not flatten AM/PM in this stage. It lowers the cross-coupled pair's
+gm, and with less margin over the tank loss the pair's capacitance sets the free-running
+frequency at low envelope. The rsil is kept at 0.62 ohm, the least harm of the three and the
+least that the drawn resistor holds.
+
+![AM/PM, output power and PAE against rsil](doc/rsil_sweep.png)
 
 ### CPU time
 
-ngspice analysis time of one run at tt, from the `rusage` line of each run log in the
-same CI run. Every bench runs on one thread.
+ngspice analysis time of one run at tt with the extracted quad, one thread each.
 
-| Bench | Seconds | Plan's budget |
+| Bench | Seconds | Budget of the plan |
 |---|---|---|
-| `func` | 54 | 120 |
-| `pout` | 11 | 60 |
-| `lock` (one input frequency) | 15 | 60 |
-| `ampm` | 115 | 120 |
+| `pout` | 3.7 | 60 |
+| `driver` | 3.6 | |
+| `lock` (one input frequency) | 3.5 | 60 |
+| `osc` | 10.6 | 60 |
+| `loopgain` | 0.1 | |
+| `ampm` | 36.1 | 120 |
+| `detune` | 26.7 | |
+| `func` | 10.0 | 120 |
 | `startup` | under 1 | |
-| `osc` | 47 | 60 |
-
-The whole `signoff run`, with 8 mismatch samples of `ampm`, took 296 s of wall time on
-8 cores and about 35 core-minutes.
-
-### Budgets of the plan that are missed
-
-| Budget | Plan | Now (schematic, tt unless named) | Missed by |
-|---|---|---|---|
-| Driver DC power | at most 12 mW | 20.3 mW | 8.3 mW |
-| Total DC power | at most 38 mW | 43.6 mW | 5.6 mW |
-| PAE | at least 18 %, 16 % at ss_hot | 16.5 %, 14.3 % at ss_hot | 1.5 and 1.7 points |
-| Output power at ss_hot | 8.3 dBm | 7.47 dBm | 0.8 dB |
-| Load network loss | at most 2 dB | 2.08 dB | 0.08 dB |
-| AM/PM spread | at most 6 degrees | 6.4 degrees | 0.4 degree |
-| Injection-gate low point | at least 0 V | -0.13 V | 0.13 V |
-| Free-running frequency | within 100 MHz of 8.4 GHz at every corner | 7.78 GHz | 520 MHz at tt; none at ss_hot |
-
-The free-running frequency sits low on purpose. With no input the injection gates rest
-at `vbq` and load the drains more than when they switch, and the feed coil that gives the
-flattest locked AM/PM leaves the idle quad at 7.8 GHz. The quad's drain efficiency (60.5 %)
-and the envelope power (22.9 mW) are within their budgets.
 
 ## Using it
 
-You need ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy and
-pytest, and `signoff`, the project's sign-off tool. `signoff` judges every row of the
-specification at every corner and prints its verdict as its last line.
+You need ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT`, KLayout with its Python module,
+Magic and Netgen, Python 3 with numpy, pytest and matplotlib, and `signoff`, the project's
+sign-off tool. `signoff` judges every row of the specification at every corner, runs DRC and
+LVS on the drawn quad, and prints its verdict as its last line.
+
+`.ci/run` installs what CI needs, builds a virtual environment in `build/venv` with the
+packages of `requirements.txt`, and runs `make test`. To run the tests yourself, run
+`.ci/run`, or put `build/venv/bin` first on your `PATH` after one run of it and call
+`make test`.
 
 | Command | What it does |
 |---|---|
-| `make` | Runs every bench at tt on the schematic and prints the results table |
+| `make` | Draws and extracts the quad, then runs every bench at tt |
 | `make test` | What CI runs: the measurement tests, then `signoff run` on each configuration in `signoff/` |
-| `make driver-check` | Driver design bench: lv stress at ff_cold, injection-gate swing at ss_hot, driver power |
+| `make layout`, `make extract`, `make png` | The quad's GDS, its extraction with the fingers merged into units, its picture |
+| `make crossings`, `make settle`, `make kick`, `make rsil-sweep`, `make mismatch-hot` | Design runs outside CI, recorded in `doc/` |
 | `signoff sim signoff/swale.toml pout --corner tt` | One bench at one corner, while designing |
-
-`.ci/run` installs what CI needs and runs `make test`.
 
 ## Ports
 
@@ -128,35 +163,41 @@ specification at every corner and prints its verdict as its last line.
 |---|---|---|
 | `inp`, `inn` | in | 8.4 GHz differential input, 50 ohm a leg, 0 dBm available in total |
 | `out` | out | Output into 50 ohm |
-| `env` | supply | Envelope, 0 to 0.9 V |
-| `vdd` | supply | Driver rail, 1.2 V within 10 % |
+| `env` | supply | Envelope, 0 to 0.9 V, from a source of 1 ohm |
+| `vdd` | supply | Driver and bias rail, 1.2 V within 10 % |
 | `vss` | ground | |
 
 ## Design
 
 | Block | File | Contents |
 |---|---|---|
-| Bias | `circuit/swale_bias.spice` | 4:1 lv beta multiplier with a 2 kohm rppd and a start-up branch. `vbn` is the gate of a 2 um lv unit at 50 uA. `vbq` (0.85 V) and `vbx` (0.92 V) come from diode-connected hv replicas. |
-| Driver | `circuit/swale_driver.spice` | Push-pull lv stage on each leg (180 um nmos, 360 um pmos) with an L-match input, a tuned drain and a series-C, shunt-L step-up onto the injection gates. |
-| Quad | `circuit/swale_quad.spice` | Injection pair of 300 um a side and cross-coupled pair of 250 um a side, each built from 10 um hv cells; 2 ohm rsil degeneration; 2.2 pF gate coupling with 1 kohm bias resistors; 10 pF on `vbx` and 5 pF on `env`. |
-| Load | `circuit/swale_load.spice` | 0.66 nH feed coils to `env`, 0.8 nH series arms and a lattice balun with 65 ohm arms to 50 ohm. |
+| Bias | `circuit/swale_bias.spice` | 4:1 lv beta multiplier with a 2.45 kohm rppd and a start-up branch, at 50 uA at tt. `vbn` from four 2 um lv units, `vbq` (0.99 V at tt) from one injection unit at 300 uA, `vbx` (0.95 V at tt) from four cross-coupled units at 1 mA, so that the gates recover quickly after an envelope step. |
+| Driver | `circuit/swale_driver.spice` | Class-AB push-pull lv stage on each leg (58 um nmos, 164 um pmos) with a resonant input match, cross-neutralised lv gates, and a 244 fF tapped-capacitor step-up onto the injection gates with one 0.47 nH gate coil a side. |
+| Quad | `circuit/swale_quad.spice`, `layout/swale_quad.py` | Injection pair of 300 um a side and cross-coupled pair of 350 um a side, each built from 10 um, four-finger hv units; 0.62 ohm rsil degeneration; 2.2 pF gate coupling with 500 ohm bias resistors; 150 fF from each injection gate to the opposite drain; 1 pF on `vbx` and 5 pF on `env`. Drawn as two common-centroid arrays with dummies. |
+| Load | `circuit/swale_load.spice` | 0.37 nH feed coils to `env`, 0.5 nH series arms and a lattice balun with 65 ohm arms to 50 ohm. |
 | Top | `circuit/swale_pa.spice` | Connects the four blocks. Not a listed cell. |
-| Coil | `circuit/coil.spice` | The lumped coil with a Q of 10 at 8.4 GHz. |
+| Coil | `circuit/coil.spice` | The lumped coil with a Q of 10 at 8.4 GHz. Each block with coils includes it, because signoff wants every block netlist to define what it instantiates. |
 
-The benches are in `bench/`, each an ngspice deck with a post script. The post scripts
-take every figure over whole settled cycles with `swale.phase` and refuse a record that
-has not settled. `doc/design_review.rst` holds the review findings and their tests, and
-`doc/failures.rst` the design failures met so far.
+![Layout of the quad](doc/swale_quad.png)
 
-Every hv RF device is a row of repeated 10 um, four-finger instances, because the kit's
-hv model adds a fixed gate resistance to each instance. A single 90 um instance has a
-third of the loop gain at 8.4 GHz. Junction areas are left to the kit, which computes
-them from w and ng (a 10 um cell gets a drain area of 1.9 um2). Main nets carry estimated
-wire loads (the kit's `cparasitic`), including the bottom plate of each coupling
-capacitor.
+The quad is 85.6 um by 336 um. Each drain carries 122 fF of wiring, and the two sides agree
+within 0.4 fF. Magic extracts every finger as its own device, which makes the stage
+34 times slower to simulate, so `layout/merge_fingers.py` folds the fingers back into the
+schematic's units with their extracted junction areas and keeps every extracted capacitor.
+signoff checks that this netlist matches the layout. The merged units carry the kit's gate
+resistance for a four-finger instance, so the merged quad is the pessimistic of the two.
+
+The benches are in `bench/`, each an ngspice deck with a post script, and probe nets by
+name. The post scripts take every figure over whole settled cycles with `swale.phase` and
+refuse a record that has not settled. `doc/design_review.rst` holds the review findings and
+their tests, and `doc/failures.rst` the design failures met so far. `tests/faults/` holds the
+planted faults: a start-up pull-up with its gate on `vdd`, caught by `bias_startup`, and the
+rsil pads' vias left out of the layout, caught by LVS.
 
 ## Not built yet
 
-The Python model (`swale.model`) with its EVM and agreement rows, the drawn quad and its
-analog configuration, the planted faults and the two-bit trim are not built. They are
-listed in `signoff/pending`.
+The Python model (`swale.model`) with its EVM and agreement rows, and the planted circuit
+fault that moves a model figure, are not built. The two-bit trim is not built: the detuning
+term stays within 1 degree at tt and ff_cold and reaches -4.03 degrees at ss_hot, and the
+AM/PM left at ss_hot comes from the gate phase rather than the detuning. They are listed in
+`signoff/pending`.
