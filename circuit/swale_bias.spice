@@ -43,7 +43,7 @@ xrepx vbx vbx vss vss sg13_hv_nmos w=10u l=0.45u ng=4 m=4 $ 0.95 V at tt, 0.98 V
 
 * Decoupling
 xcdecn vbn vss cap_cmim w=18.3u l=18.3u $ 0.5 pF
-xcdecq vbq vss cap_cmim w=18.3u l=18.3u $ 0.5 pF, 20 dB under the gate-bias resistors at 8.4 GHz
+xcdecq vbq vss cap_cmim w=18.3u l=18.3u $ 0.5 pF
 xcdecx vbx vss cap_cmim w=18.3u l=18.3u $ 0.5 pF
 
 * Wire loads

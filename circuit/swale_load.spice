@@ -3,7 +3,7 @@
 .subckt swale_load dp dn env out vss
 
 * DC feed, centre-tapped to env
-* The feed puts the stage's free-running frequency about 300 MHz below the input, where the
+* The feed puts the stage's free-running frequency about 400 MHz below the input, where the
 * locking angle stays flat over the envelope because the detuning and the lock range grow together.
 xfeedp dp env coil l=0.37n $ tunes out the extracted quad, set on the whole stage for AM/PM and output power
 xfeedn dn env coil l=0.37n $ mirror of xfeedp

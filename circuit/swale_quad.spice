@@ -4,7 +4,7 @@
 * Injection pair, 300 um a side
 * The kit's hv model puts a fixed gate resistance in every instance, so each
 * device is built from 10 um cells to keep the gate loss low at 8.4 GHz.
-xinjp dp gp vss vss sg13_hv_nmos w=10u l=0.45u ng=4 m=30 $ switched hard by the driver, it carries most of the output current
+xinjp dp gp vss vss sg13_hv_nmos w=10u l=0.45u ng=4 m=30 $ switched by the driver; its width sets the lock range, 1.2 GHz at tt
 xinjn dn gn vss vss sg13_hv_nmos w=10u l=0.45u ng=4 m=30 $ mirror of xinjp
 
 * Cross-coupled pair, 350 um a side
