@@ -28,7 +28,9 @@ Figures by corner with the extracted quad, 0.9 V envelope and 0 dBm available in
 8.4 GHz unless a line says otherwise. They come from `signoff sim` of every bench at the
 four corners on commit 17a1086, whose circuits are the ones here, and agree with the rows of
 `build/signoff/swale/spec/table.md` in the CI run (`.ci/run` on a clean clone with an empty
-HOME). The bias, driver and load are schematics with estimated wire loads.
+HOME). The bias, driver and load are schematics with estimated wire loads, which is why that
+table calls its rows "on the schematic"; the quad in them is the extracted one, and the
+analog configuration's output-power row (`build/signoff/quad/spec/table.md`) reads "layout".
 
 | Figure | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -136,6 +138,10 @@ ngspice analysis time of one run at tt with the extracted quad, one thread each.
 | `detune` | 26.7 | |
 | `func` | 10.0 | 120 |
 | `startup` | under 1 | |
+
+The whole of CI (`.ci/run` on a clean clone of commit c9fcf67 with an empty HOME) took
+2 min 19 s of wall time on 8 cores and 14 core-minutes, including the eight mismatch samples
+of `ampm`, both planted faults, the layout's DRC and LVS and the extraction.
 
 ## Using it
 
