@@ -10,7 +10,7 @@ spec = importlib.util.spec_from_file_location("merge_fingers", ROOT / "layout" /
 merge_fingers = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(merge_fingers)
 
-CASE = ROOT / "tests" / "cases" / "extracted_pair.spice"
+CASE = ROOT / "tests" / "cases" / "finger_pair.spice"
 
 
 def devices(lines):
