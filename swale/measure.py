@@ -98,7 +98,7 @@ def switching(time, gate, drain, threshold, tone):
     Both are taken over the tone's whole cycles. The drain share is the mean over the crossings.
     """
     points = 16 * tone.cycles * phase.POINTS_PER_CYCLE
-    grid, gate_samples = phase.resample(time, gate, tone.start, tone.stop, points)
+    _, gate_samples = phase.resample(time, gate, tone.start, tone.stop, points)
     _, drain_samples = phase.resample(time, drain, tone.start, tone.stop, points)
     above = gate_samples > threshold
     rising = np.flatnonzero(~above[:-1] & above[1:])
