@@ -50,11 +50,8 @@ def measure(point):
     return name, {corner: figures(folder / "pout" / corner) | figures(folder / "ampm" / corner) for corner in CORNERS}
 
 
-# Read the degeneration as drawn and size the other two
-width, length = (float(value) for value in DEGENERATION.search((ROOT / "circuit" / "swale_quad.spice").read_text()).groups()[1:])
-drawn = resistance(width, length)
-twice = (2 * drawn - 2 * HEAD / width) * (width + 0.01) / SHEET
-points = [("least", width, 0.5), ("drawn", width, length), ("twice", width, round(twice, 2))]
+# Sweep from the least rsil the drawing holds (the value drawn) to about 2 and 4 ohm
+points = [("least", 20.0, 0.5), ("middle", 20.0, 4.4), ("most", 20.0, 9.39)]
 
 with ThreadPoolExecutor(max_workers=len(points)) as pool:
     results = dict(pool.map(measure, points))
