@@ -44,7 +44,7 @@ analog configuration's output-power row (`build/signoff/quad/spec/table.md`) rea
 | Quad drain efficiency (%) | `pout` | 38.1 | 33.0 | 43.7 | 42.3 |
 | Load network loss, drains to `out` (dB) | `pout` | 2.12 | 2.12 | 2.12 | 2.19 |
 | Loop gain of the cross-coupled pair at 8.4 GHz | `loopgain` | 1.35 | 1.01 | 1.52 | 1.68 |
-| Free-running frequency with no input (GHz) | `osc` | 8.00 | none settled | 8.18 | 7.90 |
+| Free-running frequency with no input (GHz) | `osc` | 8.00 | still growing at 30 ns, near 8.1 | 8.18 | 7.90 |
 | Output with no input (dBm) | `osc` | 6.4 | none settled | 7.4 | 8.0 |
 | Lock range f_L at 0.9 V and 0.4 V (GHz) | `detune` | 1.20, 1.85 | 1.21, 1.77 | not settled | 1.30, 2.02 |
 | Detuning term (degrees) | `detune` | -0.73 | -4.03 | not settled | 0.93 |
