@@ -268,6 +268,41 @@ def cycle_phases(time, output, reference, frequency=None, cycles=20, end=None):
     return wrap(output_phase - reference_phase)
 
 
+def track(time, values, frequency, start, stop, steps_per_cycle=1):
+    """Amplitude and phase of one-cycle windows, the first ending at start and the last at or before stop.
+
+    Windows end steps_per_cycle times a cycle apart. Returns the end times, the amplitudes and the
+    phases in degrees, each referred to t = 0 as in fit.
+    """
+    time = np.asarray(time, dtype=float)
+    if not (isinstance(steps_per_cycle, (int, np.integer)) and steps_per_cycle >= 1):
+        raise MeasurementError(f"steps_per_cycle must be a whole number of at least 1, got {steps_per_cycle!r}")
+    if POINTS_PER_CYCLE % steps_per_cycle:
+        raise MeasurementError(f"steps_per_cycle must divide {POINTS_PER_CYCLE}, got {steps_per_cycle}")
+    if not start <= stop:
+        raise MeasurementError(f"track from {start:.6g} s to {stop:.6g} s runs backwards")
+    _window(time, frequency, 1, start)
+    _window(time, frequency, 1, stop)
+    period = 1 / frequency
+    count = int(math.floor((stop - start) / period * steps_per_cycle + 1e-9)) + 1
+    ends = start + np.arange(count) * period / steps_per_cycle
+
+    # Sample every window on a common grid
+    points = (count - 1) * POINTS_PER_CYCLE // steps_per_cycle + POINTS_PER_CYCLE
+    grid, samples = resample(time, values, start - period, ends[-1], points)
+    offset = POINTS_PER_CYCLE // steps_per_cycle
+    windows = np.stack([samples[index * offset:index * offset + POINTS_PER_CYCLE] for index in range(count)], axis=1)
+
+    # Fit each window, then refer its phase to t = 0
+    angle = 2 * np.pi * frequency * grid[:POINTS_PER_CYCLE]
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle)])
+    (sine, cosine, _), *_ = np.linalg.lstsq(basis, windows, rcond=None)
+    shift = 360 * frequency * (grid[np.arange(count) * offset] - grid[0])
+    amplitudes = np.hypot(sine, cosine)
+    phases = np.degrees(np.arctan2(cosine, sine)) - shift
+    return ends, amplitudes, wrap(phases)
+
+
 def phase_difference(tone, reference):
     """Phase of one tone relative to another fitted at the same frequency over the same cycles."""
     same = (math.isclose(tone.frequency, reference.frequency, rel_tol=1e-12)

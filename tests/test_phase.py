@@ -270,3 +270,26 @@ def test_power_of_fitted_tone(record):
 def test_power_of_no_tone_raises():
     with pytest.raises(MeasurementError, match="positive finite amplitude"):
         phase.power_dbm(0.0)
+
+
+def test_track_follows_a_phase_step_at_its_time():
+    time = np.linspace(0, 20 * PERIOD, 20 * 200 + 1)
+    degrees = np.where(time > 10 * PERIOD, 30.0, -20.0)
+    ends, amplitudes, phases = phase.track(time, tone(time, 0.5, degrees, dc=0.1), CARRIER, 2 * PERIOD, 18 * PERIOD, 4)
+    assert ends.size == 65
+    before, after = ends <= 10 * PERIOD + 1e-15, ends >= 11 * PERIOD - 1e-15
+    assert np.allclose(phases[before], -20.0, atol=1e-3)
+    assert np.allclose(phases[after], 30.0, atol=1e-3)
+    assert np.allclose(amplitudes[before | after], 0.5, rtol=1e-4)
+
+
+def test_track_refuses_a_window_before_the_record():
+    time = np.linspace(0, 20 * PERIOD, 4001)
+    with pytest.raises(MeasurementError, match="fewer than"):
+        phase.track(time, tone(time, 0.5, 0.0), CARRIER, 0.5 * PERIOD, 10 * PERIOD)
+
+
+def test_track_refuses_steps_that_do_not_divide_a_cycle():
+    time = np.linspace(0, 20 * PERIOD, 4001)
+    with pytest.raises(MeasurementError, match="divide"):
+        phase.track(time, tone(time, 0.5, 0.0), CARRIER, 2 * PERIOD, 10 * PERIOD, 3)
