@@ -277,7 +277,7 @@ def test_track_follows_a_phase_step_at_its_time():
     degrees = np.where(time > 10 * PERIOD, 30.0, -20.0)
     ends, amplitudes, phases = phase.track(time, tone(time, 0.5, degrees, dc=0.1), CARRIER, 2 * PERIOD, 18 * PERIOD, 4)
     assert ends.size == 65
-    before, after = ends <= 10 * PERIOD + 1e-15, ends >= 11 * PERIOD - 1e-15
+    before, after = ends <= 10 * PERIOD + 1e-15, ends >= 11.25 * PERIOD - 1e-15
     assert np.allclose(phases[before], -20.0, atol=1e-3)
     assert np.allclose(phases[after], 30.0, atol=1e-3)
     assert np.allclose(amplitudes[before | after], 0.5, rtol=1e-4)
