@@ -1,10 +1,10 @@
 # swale
 
-BENCHES = func pout lock ampm startup osc loopgain driver
+BENCHES = func pout lock ampm startup osc loopgain driver detune model
 SIGNOFF = signoff/swale.toml
 PYTHON_EXE ?= python3
 
-.PHONY: all layout extract png table test pytest signoff crossings settle kick rsil-sweep mismatch-hot clean
+.PHONY: all layout extract png plots table test pytest signoff crossings settle model-checks kick rsil-sweep mismatch-hot clean
 
 all: extract table
 
@@ -24,6 +24,10 @@ build/extracted/swale_quad_units.spice: build/layout/swale_quad.gds layout/merge
 # Layout picture in doc/
 png: build/layout/swale_quad.gds
 	$(PYTHON_EXE) layout/swale_quad_png.py
+
+# Datasheet plots from the tt model bench of the last signoff run
+plots:
+	python3 doc/datasheet_plots.py
 
 # Typical results with the extracted quad, no mismatch samples
 table:
@@ -50,6 +54,9 @@ crossings:
 
 settle:
 	python3 design/settle.py
+
+model-checks:
+	python3 design/model_checks.py
 
 kick:
 	python3 design/kick.py

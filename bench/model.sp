@@ -5,7 +5,7 @@ swale model: locked stage with the envelope stepped from 0.9 V to 0 V
 .include condition.spice
 
 * 0 dBm available in total, 0.5 mW from each 50 ohm leg
-.param vleg=0.4472 lead=4n first={10n*scale} hold={14n*scale} short={10n*scale} edge=50p dphi=45 slew=50p
+.param vleg=0.4472 lead=4n first={14n*scale} hold={14n*scale} short={10n*scale} edge=50p dphi=45 slew=50p
 
 * Input legs, with a 45 degree phase step at the end of the lead
 bsrcp srcp 0 v = {vleg}*sin(2*pi*{fin}*time + pi/180*{dphi}*min(max((time-{lead})/{slew}, 0), 1))
@@ -35,9 +35,9 @@ xpa inp inn out env vdd 0 swale_pa
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(srcp) v(srcn) v(envsrc) v(xpa.dp) v(xpa.dn) v(xpa.gp) v(xpa.gn) i(venv) i(vdd)
+save v(out) v(srcp) v(srcn) v(envsrc) v(xpa.dp) v(xpa.dn) v(xpa.gp) v(xpa.gn) v(vdd) i(venv) i(vdd)
 run
-wrdata block.dat v(out) v(srcp) v(srcn) v(envsrc) v(xpa.dp) v(xpa.dn) v(xpa.gp) v(xpa.gn) i(venv) i(vdd)
+wrdata block.dat v(out) v(srcp) v(srcn) v(envsrc) v(xpa.dp) v(xpa.dn) v(xpa.gp) v(xpa.gn) v(vdd) i(venv) i(vdd)
 rusage time
 .endc
 .end

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$", re.M)
 MEASURE = re.compile(r"^([a-z][a-z0-9_]*) += +(\S+) +from=", re.M)
 STEP = re.compile(r"^envelope (\d\.\d+) V: +(-?[\d.]+) dBm, phase +(-?[\d.]+) deg$", re.M)
+CURVE = re.compile(r"^ +(\d\.\d+) V +(-?[\d.]+) V +(-?[\d.]+) ", re.M)
 
 
 class RunError(RuntimeError):
@@ -29,10 +30,12 @@ def sim(config, benches, corner, *options, root=ROOT):
 
 
 def figures(folder):
-    """Figures of one run folder by name, from the post script or, for a bench without one, from its measures."""
-    post, run = Path(folder) / "post.log", Path(folder) / "run.log"
+    """Figures of one run folder by name, from the post script or command, or else from the deck's measures."""
+    post, command, run = Path(folder) / "post.log", Path(folder) / "command.log", Path(folder) / "run.log"
     if post.is_file():
         found = {name: float(value) for name, value in FIGURE.findall(post.read_text())}
+    elif command.is_file():
+        found = {name: float(value) for name, value in FIGURE.findall(command.read_text())}
     elif run.is_file():
         found = {name: float(value) for name, value in MEASURE.findall(run.read_text())}
     else:
@@ -47,4 +50,12 @@ def steps(folder):
     found = [tuple(float(field) for field in step) for step in STEP.findall((Path(folder) / "post.log").read_text())]
     if not found:
         raise RunError(f"{folder}: the ampm post log lists no envelope steps")
+    return found
+
+
+def curve(folder):
+    """(envelope, amplitude, phase) of each level of the model's curve at the carrier, from its command log."""
+    found = [tuple(float(field) for field in level) for level in CURVE.findall((Path(folder) / "command.log").read_text())]
+    if not found:
+        raise RunError(f"{folder}: the model's command log lists no curve")
     return found
