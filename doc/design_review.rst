@@ -58,9 +58,11 @@ Plan review
    * - A clipped OFDM record spends most of its samples below 0.4 V, where the plan had
        no block data.
      - major
-     - Block runs cover 0 to 0.9 V, the model refuses an envelope outside its data.
-     - model tests and ``model`` bench
-     - no, model not built
+     - The model's block runs cover 0 to 0.9 V in ten levels. The model refuses an envelope
+       outside them and prints the share of samples and of energy below 0.4 V.
+     - ``tests/test_model.py`` (a table from 0.4 V refuses a sample at 0.2 V), the ``model``
+       bench at every corner
+     - yes
    * - Phase fitted at a fixed frequency reads a free-running tone 150 MHz away 1.9 dB
        low, and max minus min reads 176 and -178 degrees as 354 degrees.
      - major
@@ -104,10 +106,14 @@ Second review
    * - Below the oscillation threshold there is no free-running frequency, so an Adler
        model must extrapolate, and a table built on the same guess hides the error.
      - major
-     - Static AM/PM of table and amplifier from locked 8.4 GHz runs over 0 to 0.9 V,
-       Adler's equation only for the dynamics.
-     - ``model`` bench
-     - no, model not built
+     - The block runs are locked and cover 0 to 0.9 V, so the curves below 0.4 V are
+       measured, not extrapolated. They are taken at 8.3 and 8.5 GHz rather than 8.4 GHz,
+       because the agreement row would otherwise pass by construction (the last finding of
+       the review of the revised plan). Table and model share the predicted 8.4 GHz curve,
+       so a design run compares it with an 8.4 GHz transistor run down to 0 V.
+     - ``model`` bench, ``make model-checks`` (``ampm_error_low_deg`` in
+       ``doc/model_checks.csv``)
+     - yes
    * - A class-E network at q near 1.4 is inductive by 34 degrees at 8.4 GHz, so a
        directly coupled pair free-runs near 9.4 GHz, outside the lock range.
      - major
@@ -122,10 +128,10 @@ Second review
    * - Lock range fitted from input-referred phase includes the driver's phase slope, so
        the model halves the lock range and misses its 2 degree agreement.
      - major
-     - Fit the lock range from dp-dn against gp-gn in the same runs; keep the
-       input-referred phase for AM/PM.
-     - ``model`` bench (``pout`` and ``lock`` already save the gate and drain nodes)
-     - no, model not built
+     - The locking angle is the phase of ``dp``-``dn`` against ``gp``-``gn`` in the same
+       runs. The input-referred phase is kept for AM/PM.
+     - ``model`` bench, ``tests/test_model.py`` (known f_free and f_L given back)
+     - yes
 
 Review of the first transistor-level stage
 ------------------------------------------
@@ -175,8 +181,9 @@ Review of the first transistor-level stage
    * - Feedthrough at zero envelope only 15 dB below the 0.9 V output.
      - blocker
      - 150 fF from each injection gate to the opposite drain, sized at zero envelope.
-     - ``ampm`` stepping to 0 V with the ``feedthrough`` row; the model's floor term
-     - yes (model not built)
+     - ``ampm`` stepping to 0 V with the ``feedthrough`` row, the ``model`` bench's floor
+       term (``evm_floor_db``)
+     - yes
    * - Readings not settled: the phase still moves 0.1 to 0.15 degree per ns at the end of
        each ``ampm`` step.
      - major
@@ -255,4 +262,13 @@ Review of the revised plan
      - major
      - Neutralisation, checked at 0.9 V for loop gain and lock range.
      - ``ampm`` (``feedthrough_db``), ``lock`` at both edges, ``loopgain``
+     - yes
+   * - A model whose AM/PM comes from 8.4 GHz runs, checked against another 8.4 GHz run,
+       measures only repeatability, and a wrong f_L or a flipped sign in Adler's equation
+       moves the EVM but not the agreement.
+     - major
+     - The model is built from runs at 8.3 and 8.5 GHz, and its 8.4 GHz AM/PM is a
+       prediction, which the ``model_agreement`` row compares with a separate 8.4 GHz run.
+     - ``model`` bench at every corner, ``tests/test_model.py`` (f_free of 8.45 GHz and f_L
+       of 500 MHz given back, -5.74 degrees predicted at 8.4 GHz)
      - yes

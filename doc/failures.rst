@@ -322,3 +322,37 @@ degrees of AM/PM at tt and 12.9, 15.7 and 18.8 degrees at ss_hot, and each step 
 the margin over the tank loss and lets the pair's capacitance, not its current, set the
 free-running frequency at low envelope. The rsil stays, at 0.62 ohm, the least that the
 drawn resistor holds (its two heads are 0.45 ohm of it).
+
+Adler's equation at zero envelope
+---------------------------------
+
+The model solves Adler's equation, sin(angle) = (f_in - f_free) / f_L, at each envelope level
+from the locking angles at 8.3 and 8.5 GHz, read as the phase of ``dp``-``dn`` against
+``gp``-``gn``. At 0 V the angles are 111 to 121 degrees at every corner, and their sines fall
+with frequency, so the equation has no solution there. The gate voltage is not the injected
+current. The gate-drain and neutralisation currents lead it by a quarter cycle, and with no
+drain supply they carry most of the injection. The same lead shows at 0.9 V, where the
+angle at tt is about 36 degrees larger than asin(0.4 GHz / 1.26 GHz) for the 8.00 GHz
+free-running frequency of ``osc``. A level whose angles have no solution now keeps their
+mean as a fixed offset, with the f_L that gives their slope. The fitted f_free at the other
+levels lies well below the free-running frequency, and f_L above the lock range of
+``detune``, but f_L cos(angle), which sets the locking dynamics, and the predicted angle at
+8.4 GHz are the same either way.
+
+Model block runs too short to settle
+------------------------------------
+
+The first block runs held every envelope level for 12 ns, and the levels from 0.1 to 0 V for
+6 ns. At ss_cold the phase at 0.8 to 0.5 V would still have moved by 0.42 to 0.46 degree in
+a run twice as long, and the 6 ns plateaus failed the fit's 1 % amplitude bound at 0.1 V at
+every corner. At ff_cold the 0.9 V plateau, 8 ns long after the input phase step, was still
+drifting. The holds are now 14 ns from 0.9 to 0.2 V and 10 ns at 0.1 and 0 V. To stay within
+4 core-minutes, the 0.15 and 0.05 V levels were dropped and the run at 8.4 GHz stops at
+0.4 V, which is all the agreement row reads.
+
+A 2 ps time step in the model's runs
+------------------------------------
+
+With the transient's largest step at 2 ps instead of 1 ps the three block runs took 40 s
+each instead of 70 s at tt, but the output phase moved by 3.6 degrees and the AM/PM from 0.9
+to 0.4 V by 1 degree, so the 1 ps step of the other benches is kept.

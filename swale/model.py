@@ -133,7 +133,7 @@ class Block:
 
     @property
     def own_phase(self):
-        """Output phase less the locking angle, the phase of driver and load."""
+        """Output phase plus the locking angle, the phase of driver and load."""
         return phase.wrap(self.phase + self.angle)
 
 
@@ -269,7 +269,7 @@ class PhaseStep:
 def phase_step(time, drains, gates, frequency, span):
     """Track of the gate phase and locking angle across the phase step in the first plateau."""
     start, stop = PHASE_STEP_AT - PHASE_STEP_SPAN[0], PHASE_STEP_AT + PHASE_STEP_SPAN[1]
-    if not span[0] < start and stop < span[1]:
+    if not (span[0] < start and stop < span[1]):
         raise ModelError("the first plateau does not hold the input phase step")
     ends, _, gate = phase.track(time, gates, frequency, start, stop, STEPS_PER_CYCLE)
     _, _, drain = phase.track(time, drains, frequency, start, stop, STEPS_PER_CYCLE)
