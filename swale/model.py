@@ -192,6 +192,8 @@ def read_block(path, frequency, levels=LEVELS):
     reference = waves["v(srcp)"] - waves["v(srcn)"]
     drains = waves["v(xpa.dp)"] - waves["v(xpa.dn)"]
     gates = waves["v(xpa.gp)"] - waves["v(xpa.gn)"]
+    step = phase_step(time, drains, gates, frequency, spans[0])
+
     amplitude, output_phase, angle = [], [], []
     worst_deg, worst_db = 0.0, 0.0
     for number, (begin, end) in enumerate(spans):
@@ -232,7 +234,6 @@ def read_block(path, frequency, levels=LEVELS):
     if worst_deg > SETTLED_DEG:
         raise ModelError(f"{path}: a run twice as long would move a phase by {worst_deg:.3g} degrees, "
                          f"more than {SETTLED_DEG}, so it is not settled")
-    step = phase_step(time, drains, gates, frequency, spans[0])
     return Block(frequency, np.array(levels, dtype=float), np.array(amplitude), np.array(output_phase),
                  np.array(angle), np.array(amplitude_tau), np.array(memory_gain), np.array(memory_tau),
                  worst_deg, worst_db, step)

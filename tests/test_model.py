@@ -287,3 +287,9 @@ def test_missing_block_record_fails(tmp_path):
 def test_block_record_with_other_levels_fails(tmp_path, short_holds):
     with pytest.raises(ModelError, match="expected envelope steps"):
         model.read_block(write_block(tmp_path / "block.dat", 8.3e9), 8.3e9, (0.9, 0.5, 0.0))
+
+
+def test_block_record_without_the_phase_step_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "PHASE_STEP_AT", LEAD + FIRST)
+    with pytest.raises(ModelError, match="phase step"):
+        model.read_block(write_block(tmp_path / "block.dat", 8.3e9), 8.3e9, BLOCK_LEVELS)
