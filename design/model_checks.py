@@ -5,7 +5,7 @@
 
 import sys
 
-from runs import ROOT, curve, figures, sim
+from runs import ROOT, RunError, curve, figures, sim
 
 CORNERS = sys.argv[1:] or ["tt", "ss_hot", "ss_cold", "ff_cold"]
 PHASE_BOUND = 0.3
@@ -26,8 +26,11 @@ for corner in CORNERS:
 
     # Compare with the transistors below 0.4 V
     whole = sim("signoff/swale.toml", ["model"], corner, "--at", "carrier_levels=10")
-    low = figures(whole / "model" / f"{corner}_carrier_levels_10.0")["ampm_error_low_deg"]
-    rows.append(f"{corner},ampm_error_low_deg,{low:.3g},,")
+    try:
+        low = f"{figures(whole / 'model' / f'{corner}_carrier_levels_10.0')['ampm_error_low_deg']:.3g}"
+    except RunError as error:
+        low = f"no figure ({error})".replace(",", ";")
+    rows.append(f"{corner},ampm_error_low_deg,{low},,")
 
 lines = ["Corner,Reading,Holds as in CI,Holds doubled,Move", *rows]
 (ROOT / "doc" / "model_checks.csv").write_text("\n".join(lines) + "\n")

@@ -153,17 +153,16 @@ def plateaus(time, envelope, levels):
 def settled_move(readings, resolution=0.0):
     """Move that a run twice as long would add, from readings at a third, two thirds and the whole of a hold.
 
-    Moves of one sign are taken to go on shrinking by the ratio of the last to the one before, as
-    an exponential settles, for three more thirds; a ratio of 1 or more is a drift and gives a large
-    move. Moves of opposite signs are a ring, and give the larger of the two. A last move within
-    the resolution is taken to go on unchanged.
+    Moves of one sign that shrink are taken to go on shrinking by the same ratio, as an exponential
+    settles, for three more thirds. Moves that do not shrink, or a last move within the resolution,
+    are taken to go on unchanged. Moves of opposite signs are a ring, and give the larger of the two.
     """
     first, second = readings[1] - readings[0], readings[2] - readings[1]
     if first * second < 0:
         return float(max(abs(first), abs(second)))
-    if abs(second) <= resolution:
-        return 3 * abs(second)
     ratio = abs(second / first) if first else math.inf
+    if abs(second) <= resolution or ratio >= 1:
+        return float(3 * abs(second))
     return float(abs(second) * (ratio + ratio**2 + ratio**3))
 
 

@@ -188,8 +188,14 @@ def test_settled_move_of_an_exponential():
     assert model.settled_move(readings) == pytest.approx(expected, rel=0.1)
 
 
-def test_settled_move_of_a_drift_is_large():
-    assert model.settled_move([0.0, 0.2, 0.5]) > 1.0
+def test_settled_move_of_a_drift_goes_on():
+    assert model.settled_move([0.0, 0.2, 0.5]) == pytest.approx(0.9)
+    assert model.settled_move([0.0, -0.1, -0.2]) == pytest.approx(0.3)
+
+
+def test_settled_move_takes_the_ratio_in_either_order():
+    assert model.settled_move([0.0, 0.4, 0.6]) == pytest.approx(0.2 * (0.5 + 0.25 + 0.125))
+    assert model.settled_move([0.0, 0.2, 0.6]) == pytest.approx(1.2)
 
 
 def test_settled_move_of_a_ring_is_its_larger_swing():
