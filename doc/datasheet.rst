@@ -54,7 +54,7 @@ The envelope term sets the EVM at every corner. After an envelope change the cro
 gates' bias returns through their 500 ohm resistors and ``vbx`` with a time constant of 2 to
 3 ns, and the output phase follows it. A static table cannot remove this memory. It is
 largest at ss_cold. The clipping itself, which the budget leaves to your front end, gives
--41.8 dB against the ideal constellation.
+-47.6 dB against the ideal constellation.
 
 SHARE_TEXT
 
@@ -139,9 +139,9 @@ injection is the capacitive current of the injection devices and the neutralisat
 on the gate voltage, Adler's equation therefore takes that lead into f_free and f_L. The
 fitted f_free sits well below the free-running frequency that ``osc`` measures and the
 fitted f_L above the lock range of ``detune``. Their product with the cosine of the angle,
-which sets the locking dynamics, is the same either way. Below the oscillation threshold
-(0 V at every corner) the angles reach 110 to 120 degrees and the equation has no solution,
-so such a level keeps the mean angle as an offset and the f_L that gives the measured slope.
+which sets the locking dynamics, is the same either way. At 0 V, where the drains have no
+supply, the angles reach 111 to 121 degrees and the equation has no solution, so that level
+keeps the mean angle as an offset and the f_L that gives the measured slope.
 
 FIT_TEXT
 

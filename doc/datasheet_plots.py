@@ -36,8 +36,11 @@ def pae_per_level(path, frequency, levels):
     return np.array(powers), np.array(efficiencies)
 
 
-def note(figure):
+def save(figure, name):
+    """Lay out, label with its source and write a plot into doc/."""
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.text(0.01, 0.005, SOURCE, fontsize=6, color="0.4")
+    figure.savefig(ROOT / "doc" / name, dpi=110)
 
 
 run = Path(sys.argv[1]) if len(sys.argv) > 1 else RUN
@@ -60,17 +63,15 @@ right = left.twinx()
 right.plot(carrier_levels, efficiencies, "s--", color="C1", label="PAE, transistors")
 right.set_ylabel("PAE (%)")
 figure.legend(loc="upper left", bbox_to_anchor=(0.12, 0.95), fontsize=7)
-figure.tight_layout(rect=(0, 0.03, 1, 1))
-note(figure)
-figure.savefig(ROOT / "doc/pout_pae.png", dpi=110)
+save(figure, "pout_pae.png")
 
 # AM/AM and AM/PM
 print("plotting AM/AM and AM/PM")
-figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4.6), sharex=True)
+figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 5), sharex=True)
 top = stage.amplitude[-1]
 upper.plot(fine, stage.at("amplitude", fine) / top, color="C0", label="model, 8.4 GHz")
 upper.plot(carrier_levels, blocks["carrier"].amplitude / top, "o", color="C0", label="transistors, 8.4 GHz")
-upper.set_ylabel("output amplitude (relative)")
+upper.set_ylabel("amplitude (relative)")
 upper.legend(fontsize=7)
 curve = stage.phase(fine)
 lower.plot(fine, curve - stage.phase(0.9), color="C0", label="model, 8.4 GHz")
@@ -82,11 +83,9 @@ for name, marker in (("low", "v"), ("high", "^")):
     lower.plot(block.envelope, values - values[0], marker, color="0.5", markersize=4,
                label=f"transistors, {block.frequency / 1e9:.1f} GHz")
 lower.set_xlabel("envelope (V)")
-lower.set_ylabel("phase against 0.9 V (degrees)")
+lower.set_ylabel("phase from 0.9 V (deg)")
 lower.legend(fontsize=7)
-figure.tight_layout(rect=(0, 0.03, 1, 1))
-note(figure)
-figure.savefig(ROOT / "doc/amam_ampm.png", dpi=110)
+save(figure, "amam_ampm.png")
 
 # Lock range
 print("plotting the lock range")
@@ -104,7 +103,5 @@ for level, color in ((0.9, "C0"), (0.4, "C2")):
 axis.set_xlabel("input frequency (GHz)")
 axis.set_ylabel("locking angle (degrees)")
 axis.legend(fontsize=7)
-figure.tight_layout(rect=(0, 0.03, 1, 1))
-note(figure)
-figure.savefig(ROOT / "doc/lock_range.png", dpi=110)
+save(figure, "lock_range.png")
 print("wrote doc/pout_pae.png, doc/amam_ampm.png and doc/lock_range.png")

@@ -160,7 +160,8 @@ packages of `requirements.txt`, and runs `make test`. To run the tests yourself,
 | `make` | Draws and extracts the quad, then runs every bench at tt |
 | `make test` | What CI runs: the measurement tests, then `signoff run` on each configuration in `signoff/` |
 | `make layout`, `make extract`, `make png` | The quad's GDS, its extraction with the fingers merged into units, its picture |
-| `make crossings`, `make settle`, `make kick`, `make rsil-sweep`, `make mismatch-hot` | Design runs outside CI, recorded in `doc/` |
+| `make crossings`, `make settle`, `make model-checks`, `make kick`, `make rsil-sweep`, `make mismatch-hot` | Design runs outside CI, recorded in `doc/` |
+| `make plots` | The datasheet's plots, from the `model` bench records of the last `signoff run signoff/swale.toml` |
 | `signoff sim signoff/swale.toml pout --corner tt` | One bench at one corner, while designing |
 
 ## Ports
@@ -196,14 +197,30 @@ resistance for a four-finger instance, so the merged quad is the pessimistic of 
 The benches are in `bench/`, each an ngspice deck with a post script, and probe nets by
 name. The post scripts take every figure over whole settled cycles with `swale.phase` and
 refuse a record that has not settled. `doc/design_review.rst` holds the review findings and
-their tests, and `doc/failures.rst` the design failures met so far. `tests/faults/` holds the
-planted faults: a start-up pull-up with its gate on `vdd`, caught by `bias_startup`, and the
-rsil pads' vias left out of the layout, caught by LVS.
+their tests, and `doc/failures.rst` the design failures met so far.
+
+The Python model is in `swale/model.py`, with the OFDM record and EVM in `swale/ofdm.py`. The
+`model` bench (`bench/model.py` with the deck `bench/model.sp`) runs the whole stage locked at
+8.3, 8.4 and 8.5 GHz through the netlists that signoff gives it, and `doc/datasheet.rst`
+describes how the model is built and what it prints.
+
+`tests/faults/` holds the planted faults:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `startup_pullup_off.patch` | The start-up pull-up has its gate on `vdd` | `bias_startup` |
+| `vbx_copy_m2.patch` | The `vbx` copy device has m=2 instead of m=20 | `evm`: the model refuses its block runs as not settled |
+| `rsil_pad_vias_missing.patch` | The rsil pads' vias are left out of the layout | LVS in `signoff/quad.toml` |
+
+The `vbx` fault is caught because the model refuses to read runs that have not settled, not
+because a printed figure passes its limit. Of the nine slips tried in the bias, driver and
+load, none moved a printed model figure past its limit. The static ones are absorbed by the
+correction table (the nearest, the driver's gate coil at 4.7 nH, gives 0.96 degree of
+agreement error at tt), and a bias tail slow enough to move the EVM by 15 dB fails the
+settling check first.
 
 ## Not built yet
 
-The Python model (`swale.model`) with its EVM and agreement rows, and the planted circuit
-fault that moves a model figure, are not built. The two-bit trim is not built: the detuning
-term stays within 1 degree at tt and ff_cold and reaches -4.03 degrees at ss_hot, and the
-AM/PM left at ss_hot comes from the gate phase rather than the detuning. They are listed in
-`signoff/pending`.
+The two-bit trim is not built. The detuning term stays within 1 degree at tt and ff_cold and
+reaches -4.03 degrees at ss_hot, and the AM/PM left at ss_hot comes from the gate phase rather
+than the detuning. The `detuning` row that it would serve is open in `signoff/pending`.
