@@ -1,16 +1,11 @@
 swale datasheet
 ===============
 
-swale is the power amplifier of a polar transmitter at 8.4 GHz on IHP SG13G2. You drive it
-with a constant-envelope carrier on ``inp`` and ``inn`` and with the envelope on ``env``,
-and its output amplitude follows ``env`` from 0 to 0.9 V. Inside, an hv cross-coupled pair
-oscillates near the input frequency and an hv injection pair, switched by an lv driver,
-locks it to the input.
-
 EVM budget
 ----------
 
-The budget comes from the stage's Python model (``swale.model``) at each corner, built from
+swale is the power amplifier of a polar transmitter at 8.4 GHz on IHP SG13G2. Its EVM budget
+comes from the stage's Python model (``swale.model``) at each corner, built from
 transistor runs of the whole stage with the extracted quad at that corner. A seeded 20 MHz
 64-QAM OFDM record (64-point FFT, 52 used subcarriers, cyclic prefix of 16, 40 symbols) is
 clipped 8 dB above its rms level, scaled so that the clip needs the 0.9 V envelope, and
@@ -27,28 +22,28 @@ front end sends. Each term is the EVM with that residual alone.
      - tt
    * - Total
      - every residual at once
-     - EVM_SS_COLD
-     - EVM_TT
+     - -33.2
+     - -41.3
    * - Envelope
      - the output's lag and the bias tail after an envelope change
-     - ENV_SS_COLD
-     - ENV_TT
+     - -33.2
+     - -41.5
    * - Locking dynamics
      - the oscillator's lag behind the input phase (Adler's equation)
-     - LOCK_SS_COLD
-     - LOCK_TT
+     - -54.9
+     - -56.4
    * - AM/PM
      - phase left by the 64-entry table
-     - AMPM_SS_COLD
-     - AMPM_TT
+     - -76.0
+     - -74.6
    * - AM/AM
      - amplitude left by the 64-entry table
-     - AMAM_SS_COLD
-     - AMAM_TT
+     - -78.1
+     - -75.3
    * - Floor
      - samples below the output at 0 V envelope (feedthrough)
-     - FLOOR_SS_COLD
-     - FLOOR_TT
+     - -73.6
+     - -65.9
 
 The envelope term sets the EVM at every corner. After an envelope change the cross-coupled
 gates' bias returns through their 500 ohm resistors and ``vbx`` with a time constant of 2 to
@@ -56,15 +51,154 @@ gates' bias returns through their 500 ohm resistors and ``vbx`` with a time cons
 largest at ss_cold. The clipping itself, which the budget leaves to your front end, gives
 -47.6 dB against the ideal constellation.
 
-SHARE_TEXT
+With the clip at 0.9 V, 65 % of the samples and 30 % of the energy need less than 0.4 V at
+tt, and 71 % and 36 % at ss_cold. The model's block runs therefore cover the envelope down
+to 0 V.
+
+.. list-table:: EVM and budget terms by corner (dB)
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Total (``evm`` row, at most -25)
+     - -41.3
+     - -38.6
+     - -33.2
+     - -44.6
+   * - Envelope
+     - -41.5
+     - -38.6
+     - -33.2
+     - -44.9
+   * - Locking dynamics
+     - -56.4
+     - -55.9
+     - -54.9
+     - -57.4
+   * - AM/PM
+     - -74.6
+     - -74.2
+     - -76.0
+     - -74.9
+   * - AM/AM
+     - -75.3
+     - -77.3
+     - -78.1
+     - -76.5
+   * - Floor
+     - -65.9
+     - -63.8
+     - -73.6
+     - -69.1
+
+With every hold of the block runs doubled (``make model-checks``, ``doc/model_checks.csv``),
+the EVM is 0.4 to 0.9 dB worse (-32.3 dB at ss_cold), because the bias tail has a slower
+part than the 14 ns holds see. The figures above are those of the holds that CI runs.
 
 Results
 -------
 
-RESULTS_TEXT
+The figures come from ``signoff run signoff/swale.toml`` in ``.ci/run`` on a clean clone of
+commit aa1fd1e, with an empty HOME. The quad is the extracted layout in every row, and the
+bias, driver and load are schematics with estimated wire loads. The input is 0 dBm at
+8.4 GHz and the envelope 0.9 V unless a row says otherwise.
+
+.. list-table:: Rows of the specification by corner
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Output power (dBm)
+     - at least 8
+     - 8.77
+     - 7.14
+     - 9.10
+     - 9.72
+   * - Output after power-up from zero rails (dBm)
+     - at least 8
+     - 8.61
+     - 6.70
+     - 8.92
+     - 9.69
+   * - PAE (%)
+     - at least 15
+     - 15.7
+     - 13.1
+     - 19.4
+     - 16.8
+   * - Largest quad terminal pair (V)
+     - at most 3.3
+     - 1.63
+     - 1.64
+     - 1.63
+     - 1.72
+   * - DC power (mW)
+     - at most 55 at tt
+     - 41.6
+     -
+     -
+     -
+   * - Phase drift at 8.2 and 8.6 GHz (degrees)
+     - at most 1
+     - 0.46, 0.10
+     - 0.45, 0.27
+     - 1.01, 0.95
+     - 0.17, 0.09
+   * - AM/PM, 0.4 to 0.9 V (degrees)
+     - at most 10
+     - 6.2
+     - 12.9
+     - 9.8
+     - 3.5
+   * - AM/PM, eight mismatch samples (degrees)
+     - at most 10
+     - 4.7 to 9.7
+     -
+     -
+     -
+   * - Bias reference current after a rail ramp (uA)
+     - at least 10
+     - 55.3
+     - 43.8
+     - 33.1
+     - 66.1
+   * - Output with no input (dBm)
+     - at least 0
+     - 6.4
+     - none settled in 30 ns
+     - 7.4
+     - 8.0
+   * - EVM after the table (dB, model)
+     - at most -25
+     - -41.3
+     - -38.6
+     - -33.2
+     - -44.6
+   * - Model AM/PM against the transistors (degrees)
+     - at most 2
+     - 0.12
+     - 0.14
+     - 0.06
+     - 0.05
+
+Output power, PAE, AM/PM and self-oscillation are missed at ss_hot, and the phase drift at
+8.2 GHz at ss_cold. The run therefore ends ``SIGNOFF OPEN``, with every missed row listed in
+``signoff/pending``. Only ``SIGNOFF PASS`` is signed off.
 
 Ports and operating conditions
 ------------------------------
+
+You drive swale with a constant-envelope carrier on ``inp`` and ``inn`` and with the envelope
+on ``env``, and its output amplitude follows ``env`` from 0 to 0.9 V. Inside, an hv cross-coupled pair
+oscillates near the input frequency and an hv injection pair, switched by an lv driver,
+locks it to the input.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -143,7 +277,55 @@ which sets the locking dynamics, is the same either way. At 0 V, where the drain
 supply, the angles reach 111 to 121 degrees and the equation has no solution, so that level
 keeps the mean angle as an offset and the f_L that gives the measured slope.
 
-FIT_TEXT
+.. list-table:: Adler's parameters referred to the gate voltage, and the model's checks
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - f_L at 0.9 V and 0.4 V (GHz)
+     - 2.09, 3.32
+     - 1.91, 3.11
+     - 1.71, 2.34
+     - 2.28, 3.46
+   * - f_free at 0.9 V and 0.4 V (GHz)
+     - 6.69, 5.64
+     - 6.93, 5.85
+     - 7.13, 6.60
+     - 6.54, 5.60
+   * - Lock range from the slope at 0.9 V, ``detune`` (GHz)
+     - 1.20
+     - 1.21
+     - not settled
+     - 1.30
+   * - ``ampm_error_deg``, 0.4 to 0.9 V (degrees)
+     - 0.12
+     - 0.14
+     - 0.06
+     - 0.05
+   * - Largest error after a 45 degree input phase step (degrees)
+     - 1.98
+     - 1.83
+     - 2.12
+     - 1.50
+   * - Model AM/PM against an 8.4 GHz run from 0 to 0.4 V (degrees)
+     - 0.26
+     - 0.39
+     - 0.30
+     - 0.04
+
+The phase-step figure drives Adler's equation with the gate phase that the 8.4 GHz run
+measured after a 45 degree step of the input, and compares the locking angle with the run's,
+every eighth of a cycle for 2 ns. The last row comes from ``make model-checks``, which runs
+the 8.4 GHz run down to 0 V, because the table and the model share the predicted curve there
+and CI checks it only from 0.4 V up.
+
+The ``model`` bench took 289 to 301 CPU seconds of ngspice a corner in that CI run, with every
+bench of both configurations sharing the 8 cores, which is over the 4 core-minute budget of the
+plan. In ``make model-checks``, where two runs of it share the machine, it took 149 to 204 s.
+The Python part takes about 10 s.
 
 The model refuses an envelope outside the range its runs measured, and a record that is
 missing, cut short, garbled or not settled.
@@ -176,4 +358,14 @@ points the transistors.
 Limits not met
 --------------
 
-PENDING_TEXT
+``signoff/pending`` lists every open row with its reason. The rows that bear on using the IP
+are these:
+
+* Output power, PAE, AM/PM and self-oscillation at ss_hot, where the hv devices are slow and
+  the driver's gate swing falls to 0.65 V.
+* Phase drift at 8.2 GHz at ss_cold, 1.007 degrees against 1.
+* The design budgets of loop gain (out of reach at 1.01 to 1.68 against 2), free-running
+  frequency, bias settling (5.7 to 8.5 ns against 5 ns), injection turn-on, and the lock range
+  and detuning term at ss_cold and ss_hot.
+* Settled readings at ss_cold, and the model's EVM, which moves by up to 0.9 dB with every
+  hold doubled.

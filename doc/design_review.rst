@@ -250,9 +250,10 @@ Review of the revised plan
      - yes
    * - CPU of a ten-level ``ampm`` and of the model.
      - major
-     - ``m=``, merged extraction, ``ampm`` steps 0.9 to 0.4 V and 0 V.
+     - ``m=``, merged extraction, ``ampm`` steps 0.9 to 0.4 V and 0 V. The model's runs hold
+       ten levels and stop the 8.4 GHz run at 0.4 V.
      - CPU seconds per bench and the CI wall time in the README
-     - yes
+     - yes (the model bench is over its 4 core-minutes under CI's load, ``model-cpu`` open)
    * - ``m=`` draws width and length mismatch once for all copies.
      - minor
      - Accepted as pessimistic.
@@ -270,5 +271,6 @@ Review of the revised plan
      - The model is built from runs at 8.3 and 8.5 GHz, and its 8.4 GHz AM/PM is a
        prediction, which the ``model_agreement`` row compares with a separate 8.4 GHz run.
      - ``model`` bench at every corner, ``tests/test_model.py`` (f_free of 8.45 GHz and f_L
-       of 500 MHz given back, -5.74 degrees predicted at 8.4 GHz)
+       of 500 MHz given back, -5.74 degrees predicted at 8.4 GHz), the step-up capacitor
+       fault, which moves ``ampm_error_deg`` to 4.64 degrees at tt
      - yes

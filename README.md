@@ -56,13 +56,21 @@ analog configuration's output-power row (`build/signoff/quad/spec/table.md`) rea
 | Injection-gate swing and low point (V) | `driver` | 0.66, 0.27 | 0.65, 0.31 | 0.72, 0.17 | 0.67, 0.17 |
 | Drain voltage at injection turn-on, share of peak | `pout` | 0.999 | 1.000 | 0.989 | 0.979 |
 | Slowest bias node after an envelope step (ns) | `ampm` | 6.9 | 8.5 | 7.3 | 5.7 |
+| EVM after the correction table (dB) | `model` | -41.3 | -38.6 | -33.2 | -44.6 |
+| Model AM/PM against the transistors, 0.4 to 0.9 V (degrees) | `model` | 0.12 | 0.14 | 0.06 | 0.05 |
+| Adler's f_L at 0.9 V, referred to the gate voltage (GHz) | `model` | 2.09 | 1.91 | 1.71 | 2.28 |
 
 The rows met at every corner are the quad stress (1.72 V against 3.3 V), DC power at tt
 (41.6 mW against 55 mW), bias start-up (33 uA at the least), AM/PM at tt with its eight
-mismatch samples (4.7 to 9.7 degrees), and the project's own rows on driver power, gate low
-point, lv stress, the 3.1 V quad budget, feedthrough and a single mode. The specification's
-rows missed are output power, PAE and AM/PM at ss_hot, self-oscillation at ss_hot, lock at
-ss_cold (1.007 degrees at 8.2 GHz), and EVM and model agreement, whose model is not built.
+mismatch samples (4.7 to 9.7 degrees), EVM (-33.2 dB at ss_cold against -25 dB), the model's
+agreement with the transistors (0.14 degree against 2), and the project's own rows on driver
+power, gate low point, lv stress, the 3.1 V quad budget, feedthrough and a single mode. The
+specification's rows missed are output power, PAE and AM/PM at ss_hot, self-oscillation at
+ss_hot, and lock at ss_cold (1.007 degrees at 8.2 GHz).
+
+The datasheet, `doc/datasheet.rst`, is the user guide. It opens with the EVM budget, which
+the model splits into its terms at every corner, and gives the ports, the operating
+conditions and the main curves.
 Every open item, with its reason, is in `signoff/pending`, which `make test` prints. Only
 `SIGNOFF PASS` is signed off. Until then the last line of a run is `SIGNOFF OPEN`
 (everything that fails is on the open list) or `SIGNOFF FAIL`.
@@ -106,6 +114,7 @@ and 22.8 degrees of AM/PM, and its gate low point at ff_cold is -0.09 V.
 | `make crossings` (`doc/crossings.csv`) | Each block's shortest bench at the four crossings | every block works; the fast, hot, low-supply crossing gives 7.46 dBm and 11.9 % PAE, and high-capacitance passives 14.8 % PAE |
 | `make settle` (`doc/settling.csv`) | Every `ampm` hold and the `pout` run doubled | the largest phase move is 0.20 degree at tt and ff_cold and 0.30 at ss_hot, but 0.55 at ss_cold, where `vbn` creeps by 3.6 mV over the run; output power moves by at most 0.007 dB |
 | `make rsil-sweep` (`doc/rsil_sweep.csv`, `doc/rsil_sweep.png`) | AM/PM, output and PAE against rsil | more degeneration, more AM/PM |
+| `make model-checks` (`doc/model_checks.csv`) | The `model` bench with every hold doubled, and with its 8.4 GHz run down to 0 V | the model's curve moves by at most 0.29 degree (ss_cold), the EVM by 0.4 to 0.9 dB, worse with longer holds because the bias tail has a slower part; the model's AM/PM agrees with the transistors within 0.39 degree from 0 to 0.4 V |
 
 The rsil sweep was run on the extracted quad at tt and ss_hot, each value drawn and
 extracted:
@@ -138,6 +147,7 @@ ngspice analysis time of one run at tt with the extracted quad, one thread each.
 | `detune` | 26.7 | |
 | `func` | 10.0 | 120 |
 | `startup` | under 1 | |
+| `model` (three runs) | 289 in CI, 204 in `make model-checks` | 240 |
 
 The whole of CI (`.ci/run` on a clean clone of commit c9fcf67 with an empty HOME) took
 2 min 19 s of wall time on 8 cores and 14 core-minutes, including the eight mismatch samples
@@ -209,15 +219,18 @@ describes how the model is built and what it prints.
 | Patch | Slip | Caught by |
 |---|---|---|
 | `startup_pullup_off.patch` | The start-up pull-up has its gate on `vdd` | `bias_startup` |
-| `vbx_copy_m2.patch` | The `vbx` copy device has m=2 instead of m=20 | `evm`: the model refuses its block runs as not settled |
+| `stepup_cap_short_l.patch` | The driver's step-up capacitors have l=1.75u instead of 12.75u | `model_agreement`: 4.64 degrees at tt and 3.16 at ss_hot |
+| `vbx_copy_m2.patch` | The `vbx` copy device has m=2 instead of m=20 | not caught, listed in `signoff/pending` |
 | `rsil_pad_vias_missing.patch` | The rsil pads' vias are left out of the layout | LVS in `signoff/quad.toml` |
 
-The `vbx` fault is caught because the model refuses to read runs that have not settled, not
-because a printed figure passes its limit. Of the nine slips tried in the bias, driver and
-load, none moved a printed model figure past its limit. The static ones are absorbed by the
-correction table (the nearest, the driver's gate coil at 4.7 nH, gives 0.96 degree of
-agreement error at tt), and a bias tail slow enough to move the EVM by 15 dB fails the
-settling check first.
+With the step-up capacitors at a seventh of their size the injection gates swing much less,
+and the driver's phase bends with frequency in a way that changes with the envelope, so the
+AM/PM predicted from the runs at 8.3 and 8.5 GHz misses the 8.4 GHz run. With the `vbx` slip
+the model refuses every corner's block runs as not settled, which gives the `evm` row no value,
+and signoff counts a fault as caught only when its row fails with a value. More than thirty slips
+in the bias, driver and load were tried. None moved the EVM past -25 dB (the worst gave
+-32.3 dB), because static errors are absorbed by the correction table and a bias tail slow
+enough to matter fails the settling check first.
 
 ## Not built yet
 
