@@ -272,5 +272,6 @@ Review of the revised plan
        prediction, which the ``model_agreement`` row compares with a separate 8.4 GHz run.
      - ``model`` bench at every corner, ``tests/test_model.py`` (f_free of 8.45 GHz and f_L
        of 500 MHz given back, -5.74 degrees predicted at 8.4 GHz), the step-up capacitor
-       fault, which moves ``ampm_error_deg`` to 4.64 degrees at tt
+       fault, which moves ``ampm_error_deg`` to 4.64 degrees at tt (refused at ss_cold and
+       ff_cold, so not counted as caught)
      - yes

@@ -219,13 +219,15 @@ describes how the model is built and what it prints.
 | Patch | Slip | Caught by |
 |---|---|---|
 | `startup_pullup_off.patch` | The start-up pull-up has its gate on `vdd` | `bias_startup` |
-| `stepup_cap_short_l.patch` | The driver's step-up capacitors have l=1.75u instead of 12.75u | `model_agreement`: 4.64 degrees at tt and 3.16 at ss_hot |
+| `stepup_cap_short_l.patch` | The driver's step-up capacitors have l=1.75u instead of 12.75u | not caught: `model_agreement` fails with 4.64 degrees at tt and 3.16 at ss_hot, but the model refuses the runs at ss_cold and ff_cold; listed in `signoff/pending` |
 | `vbx_copy_m2.patch` | The `vbx` copy device has m=2 instead of m=20 | not caught, listed in `signoff/pending` |
 | `rsil_pad_vias_missing.patch` | The rsil pads' vias are left out of the layout | LVS in `signoff/quad.toml` |
 
 With the step-up capacitors at a seventh of their size the injection gates swing much less,
 and the driver's phase bends with frequency in a way that changes with the envelope, so the
-AM/PM predicted from the runs at 8.3 and 8.5 GHz misses the 8.4 GHz run. With the `vbx` slip
+AM/PM predicted from the runs at 8.3 and 8.5 GHz misses the 8.4 GHz run. At ss_cold and
+ff_cold the slipped stage does not settle within the model's holds, the row has no value there,
+and the fault does not count as caught. With the `vbx` slip
 the model refuses every corner's block runs as not settled, which gives the `evm` row no value,
 and signoff counts a fault as caught only when its row fails with a value. More than thirty slips
 in the bias, driver and load were tried. None moved the EVM past -25 dB (the worst gave
