@@ -102,7 +102,7 @@ Results
 -------
 
 The figures come from ``signoff run signoff/swale.toml`` in ``.ci/run`` on a clean clone of
-commit aa1fd1e, with an empty HOME. The quad is the extracted layout in every row, and the
+commit aa1fd1e, with an empty HOME. CI of fa941f3 gave the same EVM and agreement figures. The quad is the extracted layout in every row, and the
 bias, driver and load are schematics with estimated wire loads. The input is 0 dBm at
 8.4 GHz and the envelope 0.9 V unless a row says otherwise.
 

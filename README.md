@@ -71,6 +71,7 @@ ss_hot, and lock at ss_cold (1.007 degrees at 8.2 GHz).
 The datasheet, `doc/datasheet.rst`, is the user guide. It opens with the EVM budget, which
 the model splits into its terms at every corner, and gives the ports, the operating
 conditions and the main curves.
+
 Every open item, with its reason, is in `signoff/pending`, which `make test` prints. Only
 `SIGNOFF PASS` is signed off. Until then the last line of a run is `SIGNOFF OPEN`
 (everything that fails is on the open list) or `SIGNOFF FAIL`.
@@ -149,9 +150,11 @@ ngspice analysis time of one run at tt with the extracted quad, one thread each.
 | `startup` | under 1 | |
 | `model` (three runs) | 289 in CI, 204 in `make model-checks` | 240 |
 
-The whole of CI (`.ci/run` on a clean clone of commit c9fcf67 with an empty HOME) took
-2 min 19 s of wall time on 8 cores and 14 core-minutes, including the eight mismatch samples
-of `ampm`, both planted faults, the layout's DRC and LVS and the extraction.
+The whole of CI (`.ci/run` on a clean clone of commit fa941f3 with an empty HOME) took about
+10 minutes of wall time on 8 cores, including the eight mismatch samples of `ampm`, the
+`model` bench at four corners, the four planted faults (two of them run the `model` bench at
+every corner), the layout's DRC and LVS and the extraction. It exited 0 and ended
+`SIGNOFF OPEN` for both configurations.
 
 ## Using it
 
