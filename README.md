@@ -151,7 +151,7 @@ ngspice analysis time of one run at tt with the extracted quad, one thread each.
 | `model` (three runs) | 289 in CI, 204 in `make model-checks` | 240 |
 
 The whole of CI (`.ci/run` on a clean clone of commit fa941f3 with an empty HOME) took about
-10 minutes of wall time on 8 cores, including the eight mismatch samples of `ampm`, the
+6.5 minutes of wall time on 8 cores, including the eight mismatch samples of `ampm`, the
 `model` bench at four corners, the four planted faults (two of them run the `model` bench at
 every corner), the layout's DRC and LVS and the extraction. It exited 0 and ended
 `SIGNOFF OPEN` for both configurations.
