@@ -5,7 +5,7 @@ swale model: locked stage with the envelope stepped from 0.9 V to 0 V
 .include condition.spice
 
 * 0 dBm available in total, 0.5 mW from each 50 ohm leg
-.param vleg=0.4472 lead=4n first={14n*scale} hold={14n*scale} short={10n*scale} edge=50p dphi=45 slew=50p
+.param vleg=0.4472 lead=4n first={14n*scale} hold={14n*scale} edge=50p dphi=45 slew=50p
 
 * Input legs, with a 45 degree phase step at the end of the lead
 bsrcp srcp 0 v = {vleg}*sin(2*pi*{fin}*time + pi/180*{dphi}*min(max((time-{lead})/{slew}, 0), 1))
@@ -14,9 +14,10 @@ bsrcn srcn 0 v = -{vleg}*sin(2*pi*{fin}*time + pi/180*{dphi}*min(max((time-{lead
 rsrcn srcn inn 50
 
 * Envelope held at 0.9 V through the lead and the first plateau, then stepped down
-* The bias tail after a step lasts longest from 0.8 V to 0.2 V, so those plateaus are held longest.
+* Every level is held 14 ns. At 0.1 V a 10 ns hold left the output amplitude moving by 0.97 % over
+* the last 20 cycles at ss_cold, against the fit's 1 % bound.
 .param t1={lead+first} t2={t1+hold} t3={t2+hold} t4={t3+hold} t5={t4+hold} t6={t5+hold}
-.param t7={t6+hold} t8={t7+hold} t9={t8+short} t10={t9+short}
+.param t7={t6+hold} t8={t7+hold} t9={t8+hold} t10={t9+hold}
 venv envsrc 0 pwl(0 0.9 {t1} 0.9 {t1+edge} 0.8 {t2} 0.8 {t2+edge} 0.7 {t3} 0.7 {t3+edge} 0.6 {t4} 0.6
 + {t4+edge} 0.5 {t5} 0.5 {t5+edge} 0.4 {t6} 0.4 {t6+edge} 0.3 {t7} 0.3 {t7+edge} 0.2 {t8} 0.2
 + {t8+edge} 0.1 {t9} 0.1 {t9+edge} 0 {t10} 0)
