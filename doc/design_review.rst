@@ -271,7 +271,8 @@ Review of the revised plan
      - The model is built from runs at 8.3 and 8.5 GHz, and its 8.4 GHz AM/PM is a
        prediction, which the ``model_agreement`` row compares with a separate 8.4 GHz run.
      - ``model`` bench at every corner, ``tests/test_model.py`` (f_free of 8.45 GHz and f_L
-       of 500 MHz given back, -5.74 degrees predicted at 8.4 GHz), the step-up capacitor
-       fault, which moves ``ampm_error_deg`` to 4.64 degrees at tt (refused at ss_cold and
-       ff_cold, so not counted as caught)
+       of 500 MHz given back, -5.74 degrees predicted at 8.4 GHz), the balun capacitor
+       fault, which moves ``ampm_error_deg`` to 2.67 degrees at ss_cold and 2.25 at ff_cold
+       and is caught, and the step-up capacitor fault, which moves it to 4.64 degrees at tt
+       (refused at ss_cold and ff_cold, so not counted as caught)
      - yes

@@ -224,7 +224,16 @@ describes how the model is built and what it prints.
 | `startup_pullup_off.patch` | The start-up pull-up has its gate on `vdd` | `bias_startup` |
 | `stepup_cap_short_l.patch` | The driver's step-up capacitors have l=1.75u instead of 12.75u | not caught: `model_agreement` fails with 4.64 degrees at tt and 3.16 at ss_hot, but the model refuses the runs at ss_cold and ff_cold; listed in `signoff/pending` |
 | `vbx_copy_m2.patch` | The `vbx` copy device has m=2 instead of m=20 | not caught, listed in `signoff/pending` |
+| `balun_cap_to_ground.patch` | The lattice balun's capacitor `xcbaln` runs from `bb` to `vss` instead of `out` | `model_agreement`: 2.67 degrees at ss_cold and 2.25 at ff_cold |
 | `rsil_pad_vias_missing.patch` | The rsil pads' vias are left out of the layout | LVS in `signoff/quad.toml` |
+
+With the balun capacitor on ground, only the arm from `ba` reaches the output, the output at a
+0.9 V envelope falls to about half, and the locking angles at 8.3 and 8.5 GHz pass 90 degrees
+at the upper envelope levels, where Adler's equation has no solution. The model's 8.4 GHz AM/PM
+then misses the transistor run by 1.35 degrees at tt, 0.70 at ss_hot, 2.67 at ss_cold and 2.25
+at ff_cold (`signoff sim` of the `model` bench on a copy of commit 1def639 with the patch
+applied). With every hold doubled the two misses move to 2.64 and 2.26 degrees, and the slipped
+stage is settled at every corner, so the row fails with a value and the fault is caught.
 
 With the step-up capacitors at a seventh of their size the injection gates swing much less,
 and the driver's phase bends with frequency in a way that changes with the envelope, so the
@@ -232,10 +241,17 @@ AM/PM predicted from the runs at 8.3 and 8.5 GHz misses the 8.4 GHz run. At ss_c
 ff_cold the slipped stage does not settle within the model's holds, the row has no value there,
 and the fault does not count as caught. With the `vbx` slip
 the model refuses every corner's block runs as not settled, which gives the `evm` row no value,
-and signoff counts a fault as caught only when its row fails with a value. More than thirty slips
-in the bias, driver and load were tried. None moved the EVM past -25 dB (the worst gave
--32.3 dB), because static errors are absorbed by the correction table and a bias tail slow
-enough to matter fails the settling check first.
+and signoff counts a fault as caught only when its row fails with a value.
+
+More than fifty slips in the bias, driver and load were tried. None moved the EVM past -25 dB
+(the worst gave -32.3 dB), because static errors are absorbed by the correction table and a
+bias tail slow enough to matter fails the settling check first. For the agreement row, slips
+that leave the injection strong keep the model within 1.4 degrees at tt: the gate coils at
+0.74 nH, the driver's neutralisation on the wrong drain, the balun coils at 1.14 nH, the
+injection-gate bias at ten times its current, the `vbx` replica ten times wider or at ten
+times its current, and the quad's neutralisation at a tenth. Slips that weaken the injection enough to pass 2 degrees
+are refused as not settled at ss_cold, because a weaker lock turns the same bias tail into a
+larger phase move.
 
 ## Not built yet
 
