@@ -35,15 +35,15 @@ front end sends. Each term is the EVM with that residual alone.
    * - AM/PM
      - phase left by the 64-entry table
      - -76.0
-     - -74.6
+     - -74.7
    * - AM/AM
      - amplitude left by the 64-entry table
-     - -78.1
-     - -75.3
+     - -77.7
+     - -75.1
    * - Floor
      - samples below the output at 0 V envelope (feedthrough)
-     - -73.6
-     - -65.9
+     - -73.7
+     - -66.0
 
 The envelope term sets the EVM at every corner. After an envelope change the cross-coupled
 gates' bias returns through their 500 ohm resistors and ``vbx`` with a time constant of 2 to
@@ -79,19 +79,19 @@ to 0 V.
      - -54.9
      - -57.4
    * - AM/PM
-     - -74.6
-     - -74.2
+     - -74.7
+     - -74.1
      - -76.0
-     - -74.9
+     - -74.8
    * - AM/AM
-     - -75.3
-     - -77.3
-     - -78.1
-     - -76.5
+     - -75.1
+     - -76.9
+     - -77.7
+     - -76.3
    * - Floor
-     - -65.9
+     - -66.0
      - -63.8
-     - -73.6
+     - -73.7
      - -69.1
 
 With every hold of the block runs doubled (``make model-checks``, ``doc/model_checks.csv``),
@@ -102,7 +102,7 @@ Results
 -------
 
 The figures come from ``signoff run signoff/swale.toml`` in ``.ci/run`` on a clean clone of
-commit aa1fd1e, with an empty HOME. CI of fa941f3 gave the same EVM and agreement figures. The quad is the extracted layout in every row, and the
+commit ed1a836, with an empty HOME. The quad is the extracted layout in every row, and the
 bias, driver and load are schematics with estimated wire loads. The input is 0 dBm at
 8.4 GHz and the envelope 0.9 V unless a row says otherwise.
 
@@ -322,9 +322,9 @@ every eighth of a cycle for 2 ns. The last row comes from ``make model-checks``,
 the 8.4 GHz run down to 0 V, because the table and the model share the predicted curve there
 and CI checks it only from 0.4 V up.
 
-The ``model`` bench took 289 to 301 CPU seconds of ngspice a corner in that CI run, with every
+The ``model`` bench took 285 to 287 CPU seconds of ngspice a corner in that CI run, with every
 bench of both configurations sharing the 8 cores, which is over the 4 core-minute budget of the
-plan. In ``make model-checks``, where two runs of it share the machine, it took 149 to 204 s.
+plan. With ``signoff sim`` at ss_cold, beside one other model run, it took 162 s.
 The Python part takes about 10 s.
 
 The model refuses an envelope outside the range its runs measured, and a record that is

@@ -28,7 +28,7 @@ Figures by corner with the extracted quad, 0.9 V envelope and 0 dBm available in
 8.4 GHz unless a line says otherwise. They come from `signoff sim` of every bench at the
 four corners on commit 17a1086, whose circuits are the ones here, and agree with the rows of
 `build/signoff/swale/spec/table.md` in the CI run (`.ci/run` on a clean clone with an empty
-HOME). The bias, driver and load are schematics with estimated wire loads, which is why that
+HOME). The `model` rows come from the CI run of commit ed1a836. The bias, driver and load are schematics with estimated wire loads, which is why that
 table calls its rows "on the schematic"; the quad in them is the extracted one, and the
 analog configuration's output-power row (`build/signoff/quad/spec/table.md`) reads "layout".
 
@@ -148,13 +148,16 @@ ngspice analysis time of one run at tt with the extracted quad, one thread each.
 | `detune` | 26.7 | |
 | `func` | 10.0 | 120 |
 | `startup` | under 1 | |
-| `model` (three runs) | 289 in CI, 204 in `make model-checks` | 240 |
+| `model` (three runs) | 285 to 287 in CI, 162 beside one other run | 240 |
 
-The whole of CI (`.ci/run` on a clean clone of commit fa941f3 with an empty HOME) took about
-6.5 minutes of wall time on 8 cores, including the eight mismatch samples of `ampm`, the
-`model` bench at four corners, the four planted faults (two of them run the `model` bench at
-every corner), the layout's DRC and LVS and the extraction. It exited 0 and ended
-`SIGNOFF OPEN` for both configurations.
+The `model` row is the bench's three runs together, at every corner, and is open as
+`model-cpu` in `signoff/pending`.
+
+The whole of CI (`.ci/run` on a clean clone of commit ed1a836 with an empty HOME) took 486 s
+of wall time on 8 cores, including the eight mismatch samples of `ampm`, the `model` bench at
+four corners, the five planted faults (three of them run the `model` bench at every corner),
+the layout's DRC and LVS and the extraction. It exited 0 and ended `SIGNOFF OPEN` for both
+configurations.
 
 ## Using it
 
