@@ -94,9 +94,10 @@ to 0 V.
      - -73.7
      - -69.1
 
-With every hold of the block runs doubled (``make model-checks``, ``doc/model_checks.csv``),
-the EVM is 0.4 to 0.9 dB worse (-32.3 dB at ss_cold), because the bias tail has a slower
-part than the 14 ns holds see. The figures above are those of the holds that CI runs.
+With every hold of the block runs doubled (``make model-checks`` on commit e970730, extracted
+quad, ``doc/model_checks.csv``), the EVM is 0.4 to 0.9 dB worse (-32.3 dB at ss_cold), because
+the bias tail has a slower part than the 14 ns holds see. The figures above are those of the
+holds that CI runs.
 
 Results
 -------

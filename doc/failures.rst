@@ -361,10 +361,12 @@ The 0.1 V plateau at the edge of the amplitude bound
 ----------------------------------------------------
 
 With the 0.1 and 0 V levels held 10 ns, the output amplitude at the end of the 0.1 V plateau
-still changed by 0.97 % over 20 cycles at ss_cold, against the fit's 1 % bound, and every
-slipped stage tried for the model's fault went over it there. The cause is the tail of the
-cross-coupled gates: an envelope step reaches them through the 2.2 pF coupling capacitors,
-about 56 mV for a 0.1 V step at ss_cold, and they return through the 500 ohm resistors and
-``vbx`` with about 3 ns. At 0.1 V that tail is a large part of a small output. Every level is
-now held 14 ns. The change at 0.1 V is 0.32 % at ss_cold, where the EVM moves by 0.01 dB and
-the agreement figure not at all, and ngspice takes about 4 % longer.
+still changed by 0.97 % over 20 cycles at ss_cold, against the fit's 1 % bound (``signoff sim``
+of the ``model`` bench with the extracted quad, commit 0bb6afa), and every slipped stage tried
+for the model's fault went over it there. The cause is the tail of the cross-coupled gates: an
+envelope step reaches them through the 2.2 pF coupling capacitors, about 56 mV for a 0.1 V step
+at ss_cold in a copy of that run's 8.4 GHz deck that saves the gates, and they return through
+the 500 ohm resistors and ``vbx`` with about 3 ns. At 0.1 V that tail is a large part of a
+small output. Every level is now held 14 ns. The change at 0.1 V is 0.32 % at ss_cold
+(``signoff sim``, commit 1def639), where the EVM moves by 0.01 dB and the agreement figure not
+at all, and ngspice takes about 4 % longer.

@@ -24,13 +24,14 @@ the extracted core simulates it.
 
 ## Results
 
-Figures by corner with the extracted quad, 0.9 V envelope and 0 dBm available input at
-8.4 GHz unless a line says otherwise. They come from `signoff sim` of every bench at the
-four corners on commit 17a1086, whose circuits are the ones here, and agree with the rows of
+Figures by corner with the extracted quad, 0.9 V envelope and 0 dBm available input at 8.4 GHz
+unless a line says otherwise. They come from `signoff sim` of every bench at the four corners
+on commit 17a1086, whose circuits are the ones here, and agree with the rows of
 `build/signoff/swale/spec/table.md` in the CI run (`.ci/run` on a clean clone with an empty
-HOME). The `model` rows come from the CI run of commit ed1a836. The bias, driver and load are schematics with estimated wire loads, which is why that
-table calls its rows "on the schematic"; the quad in them is the extracted one, and the
-analog configuration's output-power row (`build/signoff/quad/spec/table.md`) reads "layout".
+HOME). The `model` rows come from the model bench in the CI run of commit ed1a836. The bias,
+driver and load are schematics with estimated wire loads, which is why that table calls its
+rows "on the schematic"; the quad in them is the extracted one, and the analog configuration's
+output-power row (`build/signoff/quad/spec/table.md`) reads "layout".
 
 | Figure | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -148,7 +149,7 @@ ngspice analysis time of one run at tt with the extracted quad, one thread each.
 | `detune` | 26.7 | |
 | `func` | 10.0 | 120 |
 | `startup` | under 1 | |
-| `model` (three runs) | 285 to 287 in CI, 162 beside one other run | 240 |
+| `model` (three runs) | 285 to 287 in CI (ed1a836), 162 at ss_cold beside one other run (`signoff sim`, 1def639) | 240 |
 
 The `model` row is the bench's three runs together, at every corner, and is open as
 `model-cpu` in `signoff/pending`.
@@ -234,9 +235,10 @@ With the balun capacitor on ground, only the arm from `ba` reaches the output, t
 0.9 V envelope falls to about half, and the locking angles at 8.3 and 8.5 GHz pass 90 degrees
 at the upper envelope levels, where Adler's equation has no solution. The model's 8.4 GHz AM/PM
 then misses the transistor run by 1.35 degrees at tt, 0.70 at ss_hot, 2.67 at ss_cold and 2.25
-at ff_cold (`signoff sim` of the `model` bench on a copy of commit 1def639 with the patch
-applied). With every hold doubled the two misses move to 2.64 and 2.26 degrees, and the slipped
-stage is settled at every corner, so the row fails with a value and the fault is caught.
+at ff_cold (`signoff sim` of the `model` bench with the extracted quad, on a copy of commit
+1def639 with the patch applied). With every hold doubled the two misses move to 2.64 and 2.26
+degrees, and the slipped stage is settled at every corner, so the row fails with a value and
+the fault is caught.
 
 With the step-up capacitors at a seventh of their size the injection gates swing much less,
 and the driver's phase bends with frequency in a way that changes with the envelope, so the
@@ -246,15 +248,16 @@ and the fault does not count as caught. With the `vbx` slip
 the model refuses every corner's block runs as not settled, which gives the `evm` row no value,
 and signoff counts a fault as caught only when its row fails with a value.
 
-More than fifty slips in the bias, driver and load were tried. None moved the EVM past -25 dB
-(the worst gave -32.3 dB), because static errors are absorbed by the correction table and a
-bias tail slow enough to matter fails the settling check first. For the agreement row, slips
-that leave the injection strong keep the model within 1.4 degrees at tt: the gate coils at
-0.74 nH, the driver's neutralisation on the wrong drain, the balun coils at 1.14 nH, the
-injection-gate bias at ten times its current, the `vbx` replica ten times wider or at ten
-times its current, and the quad's neutralisation at a tenth. Slips that weaken the injection enough to pass 2 degrees
-are refused as not settled at ss_cold, because a weaker lock turns the same bias tail into a
-larger phase move.
+More than fifty slips in the bias, driver, load and quad were tried, each a `signoff sim` of
+the `model` bench with the extracted quad. None moved the EVM past -25 dB (the worst gave
+-32.3 dB), because static errors are absorbed by the correction table and a bias tail slow
+enough to matter fails the settling check first. For the agreement row, slips that leave the
+injection strong keep the model within 1.4 degrees at tt (copies of 0bb6afa and 1def639): the
+gate coils at 0.74 nH, the driver's neutralisation on the wrong drain, the balun coils at 1.14
+nH, the injection-gate bias at ten times its current, the `vbx` replica ten times wider or at
+ten times its current, and the quad's neutralisation at a tenth. Slips that weaken the
+injection enough to pass 2 degrees are refused as not settled at ss_cold, because a weaker lock
+turns the same bias tail into a larger phase move.
 
 ## Not built yet
 
