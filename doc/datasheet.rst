@@ -325,7 +325,8 @@ and CI checks it only from 0.4 V up.
 
 The ``model`` bench took 285 to 287 CPU seconds of ngspice a corner in that CI run, with every
 bench of both configurations sharing the 8 cores, which is over the 4 core-minute budget of the
-plan. With ``signoff sim`` at ss_cold, beside one other model run, it took 162 s.
+plan. In CI of commit 2c8a0c4, with the same figures, it took 301 to 309 s. With ``signoff sim``
+at ss_cold, beside one other model run, it took 162 s.
 The Python part takes about 10 s.
 
 The model refuses an envelope outside the range its runs measured, and a record that is

@@ -149,7 +149,7 @@ ngspice analysis time of one run at tt with the extracted quad, one thread each.
 | `detune` | 26.7 | |
 | `func` | 10.0 | 120 |
 | `startup` | under 1 | |
-| `model` (three runs) | 285 to 287 in CI (ed1a836), 162 at ss_cold beside one other run (`signoff sim`, 1def639) | 240 |
+| `model` (three runs) | 285 to 287 in CI of ed1a836, 301 to 309 in CI of 2c8a0c4, 162 at ss_cold beside one other run (`signoff sim`, 1def639) | 240 |
 
 The `model` row is the bench's three runs together, at every corner, and is open as
 `model-cpu` in `signoff/pending`.
