@@ -4,7 +4,7 @@ BENCHES = func pout lock ampm startup osc loopgain driver detune model
 SIGNOFF = signoff/swale.toml
 PYTHON_EXE ?= python3
 
-.PHONY: all layout extract png plots table test pytest signoff crossings settle model-checks kick rsil-sweep mismatch-hot clean
+.PHONY: all layout extract png plots table test pytest signoff crossings settle model-checks kick rsil-sweep mismatch-hot fold-check clean
 
 all: extract table
 
@@ -14,12 +14,12 @@ layout: build/layout/swale_quad.gds
 build/layout/swale_quad.gds: layout/swale_quad.py circuit/swale_quad.spice
 	$(PYTHON_EXE) layout/swale_quad.py
 
-# Extracted quad, fingers merged into the schematic's units
-extract: build/extracted/swale_quad_units.spice
+# Extracted quad, identical fingers folded into m= copies
+extract: build/extracted/swale_quad_folded.spice
 
-build/extracted/swale_quad_units.spice: build/layout/swale_quad.gds layout/merge_fingers.py
+build/extracted/swale_quad_folded.spice: build/layout/swale_quad.gds layout/fold_fingers.py
 	signoff extract layout/extract.toml swale_quad
-	python3 layout/merge_fingers.py build/extracted/swale_quad.spice $@
+	python3 layout/fold_fingers.py build/extracted/swale_quad.spice $@
 
 # Layout picture in doc/
 png: build/layout/swale_quad.gds
@@ -66,6 +66,9 @@ rsil-sweep:
 
 mismatch-hot:
 	signoff sim $(SIGNOFF) ampm --corner ss_hot --samples 8
+
+fold-check: extract
+	python3 design/fold_check.py
 
 clean:
 	rm -rf build
