@@ -4,7 +4,7 @@ BENCHES = func pout lock ampm startup osc loopgain driver detune model
 SIGNOFF = signoff/swale.toml
 PYTHON_EXE ?= python3
 
-.PHONY: all layout extract png plots table test pytest signoff crossings settle model-checks kick rsil-sweep mismatch-hot fold-check clean
+.PHONY: all layout extract png plots table test pytest signoff crossings settle model-checks kick rsil-sweep mismatch-hot fold-check feed-sweep clean
 
 all: extract table
 
@@ -69,6 +69,9 @@ mismatch-hot:
 
 fold-check: extract
 	python3 design/fold_check.py
+
+feed-sweep:
+	python3 design/feed_sweep.py
 
 clean:
 	rm -rf build

@@ -32,14 +32,14 @@ xunit vbn vbn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=4
 * It sits about 0.25 V over threshold, so the driver can swing the injection gates by 0.85 V
 * without taking them below 0 V.
 xcopyq vbq pg vdd vdd sg13_lv_pmos w=80u l=1u ng=16 m=6 $ 300 uA
-xrepq vbq vbq vss vss sg13_hv_nmos w=10u l=0.45u ng=4 $ 0.99 V at tt, 1.00 V at ss_hot, 0.91 V at ff_cold
+xrepq vbq vbq vss vss sg13_hv_nmos w=10u l=0.45u ng=4 $ the injection unit itself, so vbq tracks the hv threshold
 
 * Cross-coupled gate bias, 250 uA a unit into four cross-coupled units
 * The replica is the pair's own unit, so the pair's idle current tracks it over the corners.
 * Its 1 mA buys a source resistance of about 200 ohm, because the gates' charge after an
 * envelope step returns through vbx and the output phase follows it.
 xcopyx vbx pg vdd vdd sg13_lv_pmos w=80u l=1u ng=16 m=20 $ 1 mA
-xrepx vbx vbx vss vss sg13_hv_nmos w=10u l=0.45u ng=4 m=4 $ 0.95 V at tt, 0.98 V at ss_hot, 0.87 V at ff_cold
+xrepx vbx vbx vss vss sg13_hv_nmos w=10u l=0.45u ng=4 m=4 $ four of the pair's own units
 
 * Decoupling
 xcdecn vbn vss cap_cmim w=18.3u l=18.3u $ 0.5 pF

@@ -45,8 +45,8 @@ xrnb nmid vbn vss rppd w=1u l=1.3u $ 400 ohm, 1.0 ns with the 2.6 pF it charges
 xcnb nmid vss cap_cmim w=18u l=18u $ 490 fF
 
 * Gate centre tap
-* The gates need about 0.98 V on vbq at every corner, well above the 0.75 V that the hv replica
-* gives, or their low point falls below 0 V at tt and ff_cold.
+* The gates sit at vbq, about 0.25 V over the hv threshold, so that the driver's swing keeps
+* their low point above 0 V.
 * The trap shorts the common-mode second harmonic of the hv gates, which otherwise deepens
 * the gate low point. It carries no odd-mode signal, so it adds no resonance to the gate drive.
 xrgtb vbq gatemid vss rppd w=4u l=1.3u $ 100 ohm, small because vbq has to recharge the gates quickly once the drive starts

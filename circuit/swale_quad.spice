@@ -4,7 +4,7 @@
 * Injection pair, 300 um a side
 * The kit's hv model puts a fixed gate resistance in every instance, so each
 * device is built from 10 um cells to keep the gate loss low at 8.4 GHz.
-xinjp dp gp vss vss sg13_hv_nmos w=10u l=0.45u ng=4 m=30 $ switched by the driver; its width sets the lock range, 1.2 GHz at tt
+xinjp dp gp vss vss sg13_hv_nmos w=10u l=0.45u ng=4 m=30 $ switched by the driver; its width sets the lock range
 xinjn dn gn vss vss sg13_hv_nmos w=10u l=0.45u ng=4 m=30 $ mirror of xinjp
 
 * Cross-coupled pair, 350 um a side
@@ -12,7 +12,7 @@ xcrsp dp xgp xsp vss sg13_hv_nmos w=10u l=0.45u ng=4 m=35 $ sized for self-oscil
 xcrsn dn xgn xsn vss sg13_hv_nmos w=10u l=0.45u ng=4 m=35 $ mirror of xcrsp
 
 * Source degeneration, 0.62 ohm, not bypassed
-xrdegp xsp vss vss rsil w=20u l=0.5u $ 0.62 ohm, mostly the two heads; more degeneration steepened AM/PM in the sweep
+xrdegp xsp vss vss rsil w=20u l=0.5u $ 0.62 ohm, mostly the two heads, the least that the drawn resistor holds
 xrdegn xsn vss vss rsil w=20u l=0.5u $ mirror of xrdegp
 
 * Gate coupling from the opposite drain

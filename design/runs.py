@@ -1,6 +1,7 @@
 """Design runs through signoff sim"""
 
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -13,6 +14,32 @@ CURVE = re.compile(r"^ +(\d\.\d+) V +(-?[\d.]+) V +(-?[\d.]+) ", re.M)
 
 class RunError(RuntimeError):
     pass
+
+
+def variant(name, edits):
+    """A copy of the project's committed files with edits, each (file, pattern, replacement), drawn and extracted.
+
+    Every pattern must match exactly once, so that a moved line fails rather than leaves the copy as it was.
+    """
+    root = ROOT / "build" / "variants" / name
+    shutil.rmtree(root, ignore_errors=True)
+    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
+    for file in files:
+        (root / file).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / file, root / file)
+    for file, pattern, replacement in edits:
+        path = root / file
+        text, count = re.subn(pattern, replacement, path.read_text(), flags=re.M)
+        if count != 1:
+            raise RunError(f"{name}: {pattern!r} matched {count} times in {file}")
+        path.write_text(text)
+
+    # Draw and extract the quad of the copy
+    print(f"{name}: drawing and extracting in {root}", flush=True)
+    done = subprocess.run(["make", "extract"], cwd=root, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RunError(f"{name}: make extract failed\n{done.stdout}{done.stderr}")
+    return root
 
 
 def sim(config, benches, corner, *options, root=ROOT):
