@@ -25,9 +25,9 @@ build/extracted/swale_quad_folded.spice: build/layout/swale_quad.gds layout/fold
 png: build/layout/swale_quad.gds
 	$(PYTHON_EXE) layout/swale_quad_png.py
 
-# Datasheet plots from the tt model bench of the last signoff run
+# Datasheet plots from a tt model bench folder, by default that of the last signoff run or signoff sim
 plots:
-	python3 doc/datasheet_plots.py
+	python3 doc/datasheet_plots.py $(RUN)
 
 # Typical results with the extracted quad, no mismatch samples
 table:

@@ -15,8 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from swale import model, phase  # noqa: E402
 
-RUN = ROOT / "build/signoff/swale/spec/model/tt"
-SOURCE = "Made by doc/datasheet_plots.py from the model bench of signoff run signoff/swale.toml, tt, extracted quad"
+# The tt model bench of signoff run, or of signoff sim signoff/swale.toml model --corner tt
+RUNS_TRIED = [ROOT / "build/signoff/swale/spec/model/tt", ROOT / "build/signoff/swale.sim.model/spec/model/tt"]
 RUNS = {"low": model.LOW, "carrier": model.CARRIER, "high": model.HIGH}
 
 
@@ -39,11 +39,24 @@ def pae_per_level(path, frequency, levels):
 def save(figure, name):
     """Lay out, label with its source and write a plot into doc/."""
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.text(0.01, 0.005, SOURCE, fontsize=6, color="0.4")
+    figure.text(0.01, 0.005, f"Made by doc/datasheet_plots.py from the model bench records in {source}, extracted quad",
+                fontsize=6, color="0.4")
     figure.savefig(ROOT / "doc" / name, dpi=110)
 
 
-run = Path(sys.argv[1]) if len(sys.argv) > 1 else RUN
+# Take the folder given, or else the first tt model bench found
+if len(sys.argv) > 1:
+    run = Path(sys.argv[1]).resolve()
+else:
+    found = [folder for folder in RUNS_TRIED if (folder / "low" / "block.dat").is_file()]
+    if not found:
+        sys.exit("no tt model bench records in " + " or ".join(str(folder) for folder in RUNS_TRIED) +
+                 "; run signoff, or give the folder that holds low/, carrier/ and high/")
+    run = found[0]
+for name in RUNS:
+    if not (run / name / "block.dat").is_file():
+        sys.exit(f"{run} holds no {name}/block.dat, so it is not a model bench run folder")
+source = run.relative_to(ROOT) if run.is_relative_to(ROOT) else run
 print(f"reading the model bench's records in {run}")
 carrier_levels = model.LEVELS[:6]
 blocks = {name: model.read_block(run / name / "block.dat", frequency, model.LEVELS if name != "carrier" else carrier_levels)
