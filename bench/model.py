@@ -64,6 +64,11 @@ def simulate(name, frequency, levels, folder, header, netlist, stage):
     return run / "block.dat", float(seconds.group(1))
 
 
+def print_seed(seed, evm_db):
+    """Print the EVM of one seed's record as soon as it is taken."""
+    print(f"EVM of the OFDM record of seed {seed}: {evm_db:.2f} dB", flush=True)
+
+
 folder = environment("SIGNOFF_DIR")
 header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
 stage_text = stage_subcircuit()
@@ -79,6 +84,7 @@ cpu = sum(seconds for _, seconds in results.values())
 print(f"ngspice took {cpu:.1f} CPU seconds, {time.time() - began:.1f} s of wall time", flush=True)
 
 # Read the settled curves
+python_began = time.process_time()
 blocks = {}
 for name, (frequency, levels) in RUNS.items():
     blocks[name] = model.read_block(results[name][0], frequency, model.LEVELS[:levels])
@@ -87,11 +93,15 @@ for name, (frequency, levels) in RUNS.items():
           f"{block.settle_db:.4f} dB")
 stage = model.predict(blocks["low"], blocks["high"])
 
-# Print the curves
-print(" envelope  amplitude  phase    f_free    f_L     offset  amp_tau  memory     memory_tau")
+# Print the curves. Adler's equation is fitted on the gate voltage, so its centre and bandwidth are
+# referred to the gate; the slope range is f_L cos(angle - offset) at the carrier.
+print("Adler's equation on the gate voltage: gate-referred centre and bandwidth, and the lock range "
+      "from the slope at 8.4 GHz, in GHz")
+print(" envelope  amplitude  phase    centre  bandwidth  slope  offset  amp_tau  memory     memory_tau")
 for index, level in enumerate(stage.envelope):
     print(f"  {level:5.2f} V  {stage.amplitude[index]:7.4f} V  {float(stage.phase(level)):7.2f}  "
-          f"{stage.f_free[index] / 1e9:7.3f}  {stage.f_lock[index] / 1e9:7.3f}  {stage.offset[index]:6.1f}  "
+          f"{stage.f_free[index] / 1e9:7.3f}  {stage.f_lock[index] / 1e9:7.3f}  "
+          f"{float(stage.slope_range(level)) / 1e9:7.3f}  {stage.offset[index]:6.1f}  "
           f"{1e9 * stage.amplitude_tau[index]:6.3f}  {stage.memory_gain[index]:7.2f} deg/V  {1e9 * stage.memory_tau[index]:6.3f} ns")
 
 # Compare with the transistors at the carrier
@@ -103,12 +113,16 @@ step_error = model.step_error(stage, carrier)
 if ampm_error_low is not None:
     measure.report(ampm_error_low_deg=ampm_error_low)
 
-# Carry the OFDM record through table and stage
-transmission = model.evm(stage)
+# Carry an OFDM record of each seed through table and stage; the worst sets the EVM and its budget terms
+evm_began = time.process_time()
+transmission = model.evm(stage, log=print_seed)
+evm_seconds = time.process_time() - evm_began
+print(f"worst record: seed {transmission.seed}, {transmission.evm_db:.2f} dB; its budget terms and shares below 0.4 V follow")
 for term, value in transmission.terms.items():
     print(f"EVM with only the {term} term: {value:.2f} dB")
+print(f"Python took {time.process_time() - python_began:.1f} CPU seconds, {evm_seconds:.1f} of them for the EVM "
+      f"over {len(transmission.seeds)} seeds")
 
-index_04, index_09 = (int(model.np.argmin(abs(stage.envelope - level))) for level in (0.4, 0.9))
 measure.report(
     evm_db=transmission.evm_db,
     **{f"evm_{term}_db": value for term, value in transmission.terms.items()},
@@ -116,9 +130,7 @@ measure.report(
     below_04_energy_pct=100 * transmission.share_energy,
     ampm_error_deg=ampm_error,
     step_error_deg=step_error,
-    f_free_04_ghz=stage.f_free[index_04] / 1e9,
-    f_free_09_ghz=stage.f_free[index_09] / 1e9,
-    f_lock_04_ghz=stage.f_lock[index_04] / 1e9,
-    f_lock_09_ghz=stage.f_lock[index_09] / 1e9,
+    evm_worst_seed=transmission.seed,
+    **model.adler_figures(stage, (0.4, 0.9)),
     cpu_s=cpu,
 )

@@ -32,7 +32,7 @@ CLIP_DB = 8.0
 TABLE_ENTRIES = 64
 SYMBOLS = 40
 OVERSAMPLE = 32
-SEED = 1
+SEEDS = (1, 2, 3, 4, 5)
 TERMS = ("amam", "ampm", "locking", "envelope", "floor")
 
 
@@ -43,7 +43,14 @@ class ModelError(phase.MeasurementError):
 # Adler's equation, sin(angle - offset) = (f_in - f_free) / f_L
 
 def adler_fit(angle_low, angle_high, low=LOW, high=HIGH):
-    """f_free and f_L from the locking angles, in degrees, at two input frequencies."""
+    """f_free and f_L of Adler's equation without an offset, from locking angles (degrees) at two frequencies.
+
+    Two angles cannot also give a fixed offset between the angle as read and the angle between
+    injection and tank. Where there is one, the fit is referred to the reference the angles were
+    read against: it gives the same angles at the two frequencies, and nearly the same angle and
+    slope between them, but not the free-running frequency and the lock range. An offset of 42
+    degrees with f_free 8.12 GHz and f_L 1.23 GHz fits as 6.68 and 2.10 GHz.
+    """
     if not high > low:
         raise ModelError(f"the second input frequency must be the higher, got {low:.6g} and {high:.6g} Hz")
     sine_low, sine_high = math.sin(math.radians(angle_low)), math.sin(math.radians(angle_high))
@@ -280,7 +287,16 @@ def phase_step(time, drains, gates, frequency, span):
 
 @dataclass(frozen=True)
 class Stage:
-    """Static curves and dynamics against envelope at the carrier, lowest level first."""
+    """Static curves and dynamics against envelope at the carrier, lowest level first.
+
+    f_free and f_lock are Adler's equation fitted without an offset on the locking angle read
+    against the gate voltage: a gate-referred centre frequency and Adler bandwidth. The angle so
+    read differs by a fixed offset from the angle between injection and tank, so they are not
+    the free-running frequency and the lock range. Between the two runs they give nearly the
+    same locking angle and slope of the angle against input frequency (slope_range) as a fit
+    with the offset would, and so nearly the same locking dynamics. offset is zero except at a
+    level whose angles have no solution of the equation (see predict).
+    """
 
     envelope: np.ndarray
     amplitude: np.ndarray
@@ -308,14 +324,26 @@ class Stage:
         """Settled output phase against the input, the amplifier's own phase less the locking angle."""
         return self.at("own_phase", envelope) - self.angle(envelope)
 
+    def slope_range(self, envelope, frequency=CARRIER):
+        """Inverse slope of the locking angle against input frequency, f_L cos(angle - offset), in Hz.
+
+        This is the lock range to within that cosine, taken as the detune bench takes it, and the
+        rate (times 2 pi) at which the locking angle settles. A fixed offset between the angle as
+        read and the angle between injection and tank does not change it, beyond the curvature of
+        the angle between the two runs.
+        """
+        angle = self.angle(envelope, frequency) - self.at("offset", envelope)
+        return self.at("f_lock", envelope) * np.cos(np.radians(angle))
+
 
 def predict(low, high):
     """The stage at the carrier from locked runs at LOW and HIGH over the same levels.
 
-    Adler's equation, solved at each level, gives f_free and f_L and so the locking angle at the
-    carrier. Where the angles have no solution (near 90 degrees, below the oscillation threshold,
-    where the drains only follow the injection), the level keeps the mean angle as an offset and
-    the f_L that gives the measured slope.
+    Adler's equation, solved at each level, gives f_free and f_L, referred to the gate as the
+    angles are (see Stage), and so the locking angle at the carrier. Where the angles have no
+    solution (near 90 degrees, below the oscillation threshold, where the drains only follow the
+    injection), the level keeps the mean angle as an offset and the f_L that gives the measured
+    slope.
     """
     if not (np.allclose(low.envelope, high.envelope) and low.frequency < CARRIER < high.frequency):
         raise ModelError("the two runs must share their levels and lie either side of the carrier")
@@ -345,6 +373,25 @@ def predict(low, high):
     return Stage(low.envelope[order], amplitude[order], readings_unwrapped(own[order]), np.array(f_free)[order],
                  np.array(f_lock)[order], np.array(offset)[order], mean("amplitude_tau"), mean("memory_gain"),
                  mean("memory_tau"))
+
+
+def adler_figures(stage, levels=(0.9, 0.4)):
+    """Adler's figures of the stage at envelope levels that it holds, in GHz, named for what they are.
+
+    adler_centre_gate and adler_bw_gate are f_free and f_L fitted on the gate voltage, not the
+    free-running frequency and the lock range; slope_range is f_L cos(angle - offset) at the carrier.
+    Each name ends in the level, 09 for 0.9 V.
+    """
+    figures = {}
+    for level in levels:
+        found = np.flatnonzero(np.abs(stage.envelope - level) < 1e-6)
+        if found.size != 1:
+            raise ModelError(f"the model holds no level at {level} V, so it has no Adler's figures there")
+        index, tag = int(found[0]), f"{round(10 * level):02d}"
+        figures[f"adler_centre_gate_{tag}_ghz"] = float(stage.f_free[index]) / 1e9
+        figures[f"adler_bw_gate_{tag}_ghz"] = float(stage.f_lock[index]) / 1e9
+        figures[f"slope_range_{tag}_ghz"] = float(stage.slope_range(level)) / 1e9
+    return figures
 
 
 def ampm_error(stage, block, lowest=0.4, highest=0.9):
@@ -412,10 +459,17 @@ def build_table(stage, entries=TABLE_ENTRIES, top=0.9):
 
 @dataclass(frozen=True)
 class Transmission:
+    """EVM of the worst of several OFDM records, and its budget terms and shares below 0.4 V.
+
+    seed is the worst record's seed and seeds gives every record's EVM by seed.
+    """
+
     evm_db: float
     terms: dict
     share_samples: float
     share_energy: float
+    seed: int
+    seeds: dict
 
 
 def transmit(stage, table, samples, step, terms=TERMS):
@@ -454,22 +508,60 @@ def transmit(stage, table, samples, step, terms=TERMS):
     return samples * magnitude * np.exp(1j * np.radians(error))
 
 
-def evm(stage, symbols=SYMBOLS, oversample=OVERSAMPLE, seed=SEED, clip_db=CLIP_DB, top=0.9):
-    """EVM of a clipped OFDM record through the table and the stage, in all and with one term at a time."""
+def check_seeds(seeds):
+    """Seeds of the OFDM records as a tuple: one or more, distinct, non-negative integers."""
+    if isinstance(seeds, (str, bytes)) or not hasattr(seeds, "__iter__"):
+        raise ModelError(f"the OFDM seeds must be a sequence of integers, got {seeds!r}")
+    seeds = tuple(seeds)
+    if not seeds or len(set(seeds)) != len(seeds) or not all(
+            isinstance(seed, (int, np.integer)) and not isinstance(seed, bool) and seed >= 0 for seed in seeds):
+        raise ModelError(f"the EVM needs one or more distinct non-negative integer seeds, got {seeds!r}")
+    return seeds
+
+
+def worst_seed(evms):
+    """Seed of the largest EVM in dB, the worst record, from the EVM by seed."""
+    if not evms:
+        raise ModelError("there is no EVM to take the worst of")
+    for seed, value in evms.items():
+        if not isinstance(value, (int, float, np.floating)) or isinstance(value, bool) or not math.isfinite(value):
+            raise ModelError(f"the EVM of seed {seed} is {value!r}, not a finite number of dB")
+    return max(evms, key=lambda seed: evms[seed])
+
+
+def evm(stage, symbols=SYMBOLS, oversample=OVERSAMPLE, seeds=SEEDS, clip_db=CLIP_DB, top=0.9, log=None):
+    """EVM of clipped OFDM records through the table and the stage, the worst over the seeds.
+
+    Every seed's record is carried with all terms at once. The budget terms, one term at a time,
+    and the shares of samples and energy below 0.4 V are those of the worst seed's record. log,
+    if given, is called with each seed and its EVM as soon as it is taken.
+    """
+    seeds = check_seeds(seeds)
     table = build_table(stage, top=top)
-    record, _ = ofdm.record(symbols, oversample, seed)
     peak = stage.at("amplitude", top)
     level = 10 ** (clip_db / 20)
-    samples = ofdm.clip(record, level) * peak / level
-    reference = ofdm.demodulate(samples, symbols, oversample)
     step = 1 / (ofdm.BANDWIDTH * oversample)
 
-    def measure(terms):
+    def clipped(seed):
+        record, _ = ofdm.record(symbols, oversample, seed)
+        samples = ofdm.clip(record, level) * peak / level
+        return samples, ofdm.demodulate(samples, symbols, oversample)
+
+    def measure(samples, reference, terms):
         output = transmit(stage, table, samples, step, terms)
         return ofdm.evm_db(ofdm.demodulate(output, symbols, oversample), reference)
 
+    evms = {}
+    for seed in seeds:
+        evms[seed] = measure(*clipped(seed), TERMS)
+        if log is not None:
+            log(seed, evms[seed])
+    worst = worst_seed(evms)
+
+    samples, reference = clipped(worst)
+    terms = {term: measure(samples, reference, (term,)) for term in TERMS}
     envelope, _ = table.lookup(np.abs(samples))
     low = envelope < 0.4
     energy = np.abs(samples) ** 2
-    return Transmission(measure(TERMS), {term: measure((term,)) for term in TERMS},
-                        float(np.mean(low)), float(np.sum(energy[low]) / np.sum(energy)))
+    return Transmission(evms[worst], terms, float(np.mean(low)), float(np.sum(energy[low]) / np.sum(energy)),
+                        int(worst), evms)

@@ -1,5 +1,6 @@
 """Tests of the polar model"""
 
+import dataclasses
 import math
 
 import numpy as np
@@ -75,6 +76,43 @@ def test_angles_near_90_degrees_keep_their_mean_and_slope():
     assert predicted.angle(0.9) == pytest.approx(45.0, abs=0.5)
 
 
+def offset_angle(frequency, f_free, f_lock, offset=42.0):
+    return offset + math.degrees(math.asin((frequency - f_free) / f_lock))
+
+
+def test_angles_with_a_fixed_offset_give_gate_referred_figures():
+    # The angle read against the gate is Adler's angle plus 42 degrees, with f_L 1.23 GHz and
+    # f_free 8.12 GHz at 0.9 V, 1.5 and 8.0 GHz at 0.4 V
+    truth = {0.9: (8.12e9, 1.23e9), 0.4: (8.0e9, 1.5e9)}
+    low, high = (levels_block(frequency, {level: offset_angle(frequency, *truth[level]) for level in truth})
+                 for frequency in (8.3e9, 8.5e9))
+    predicted = model.predict(low, high)
+    figures = model.adler_figures(predicted)
+
+    # Without the offset the fit is referred to the gate: neither f_free nor the lock range
+    assert figures["adler_bw_gate_09_ghz"] == pytest.approx(2.098, abs=0.005)
+    assert figures["adler_centre_gate_09_ghz"] == pytest.approx(6.683, abs=0.005)
+    assert figures["adler_bw_gate_04_ghz"] == pytest.approx(2.690, abs=0.005)
+    assert figures["adler_centre_gate_04_ghz"] == pytest.approx(6.136, abs=0.005)
+
+    # The slope at the carrier is f_L cos(angle - offset) either way: 1.198 and 1.446 GHz
+    assert figures["slope_range_09_ghz"] == pytest.approx(1.198, rel=0.01)
+    assert figures["slope_range_04_ghz"] == pytest.approx(1.446, rel=0.01)
+
+    # and the angle at the carrier is the offset one, 55.16 and 57.47 degrees
+    assert predicted.angle(0.9) == pytest.approx(55.16, abs=0.3)
+    assert predicted.angle(0.4) == pytest.approx(57.47, abs=0.3)
+
+    # No figure is named as a lock range or a free-running frequency
+    assert sorted(figures) == sorted(f"{name}_{level}_ghz" for name in ("adler_bw_gate", "adler_centre_gate", "slope_range")
+                                     for level in ("04", "09"))
+
+
+def test_adler_figures_of_a_level_the_model_lacks_fail():
+    with pytest.raises(ModelError, match="no level at 0.45"):
+        model.adler_figures(stage(), (0.9, 0.45))
+
+
 def test_adler_track_settles_at_the_locking_angle():
     angle = model.adler_track(1e-12, np.zeros(10000), 8.4e9, 8.45e9, 0.5e9, 0.0, 20.0)
     assert angle[-1] == pytest.approx(model.adler_angle(8.4e9, 8.45e9, 0.5e9), abs=1e-6)
@@ -101,6 +139,56 @@ def test_adler_track_stays_settled_with_long_steps():
 def test_adler_angle_refuses_an_input_outside_the_lock_range():
     with pytest.raises(ModelError, match="lock range"):
         model.adler_angle(9.0e9, 8.4e9, 0.5e9)
+
+
+# The model's checks against the transistors
+
+AMPM_LEVELS = (0.9, 0.8, 0.7, 0.6, 0.5, 0.4, 0.3)
+
+
+def ampm_block(deviation):
+    """An 8.4 GHz run whose phase rises 12 degrees from 0 to 0.9 V, plus a deviation by level and 30 degrees in all."""
+    levels = np.array(AMPM_LEVELS)
+    phases = 30 + 12 * levels / 0.9 + np.array([deviation.get(level, 0.0) for level in AMPM_LEVELS])
+    count = levels.size
+    return model.Block(8.4e9, levels, levels.copy(), phases, np.zeros(count), np.zeros(count), np.zeros(count),
+                       np.zeros(count), 0.0, 0.0)
+
+
+@pytest.mark.parametrize("deviation", [{0.8: 0.5, 0.5: -1.5, 0.3: 5.0}, {0.8: -1.5, 0.5: 0.5, 0.3: 5.0}])
+def test_ampm_error_is_the_largest_deviation_from_0_4_to_0_9_v(deviation):
+    # The model has the same 12 degrees of AM/PM: its error is the 1.5 degree deviation, whichever
+    # level has it, and the 5 degrees at 0.3 V lie outside the range
+    curved = stage(own_phase=12 * LEVELS / 0.9)
+    assert model.ampm_error(curved, ampm_block(deviation)) == pytest.approx(1.5, abs=1e-6)
+    assert model.ampm_error(curved, ampm_block(deviation), lowest=0.3) == pytest.approx(5.0, abs=1e-6)
+
+
+def test_ampm_error_sees_an_ampm_of_the_wrong_sign():
+    # A model whose AM/PM runs the other way is 12 / 0.9 * 0.5 * 2 = 13.3 degrees off at 0.4 V
+    inverted = stage(own_phase=-12 * LEVELS / 0.9)
+    assert model.ampm_error(inverted, ampm_block({})) == pytest.approx(13.33, abs=0.01)
+
+
+def relaxing_step(f_lock, start, deviation, count=134):
+    """Locking angle relaxing from start with a steady gate, tan(angle / 2) falling as exp(-2 pi f_L t), plus deviations."""
+    step = 1 / (8.4e9 * model.STEPS_PER_CYCLE)
+    time = step * np.arange(count)
+    angle = np.degrees(2 * np.arctan(math.tan(math.radians(start) / 2) * np.exp(-2 * math.pi * f_lock * time)))
+    for index, value in deviation.items():
+        angle[index] += value
+    return model.PhaseStep(step, np.zeros(count), angle)
+
+
+@pytest.mark.parametrize("deviation", [{20: 0.4, 60: -1.2}, {20: -1.2, 60: 0.4}])
+def test_step_error_is_the_largest_deviation_from_adlers_equation(deviation):
+    # f_free at the carrier, so the angle relaxes to 0; f_L 0.5 GHz at 0.9 V, 3 GHz below
+    f_lock = np.where(LEVELS > 0.85, 0.5e9, 3e9)
+    relaxing = model.Stage(LEVELS, LEVELS.copy(), np.zeros(LEVELS.size), np.full(LEVELS.size, 8.4e9), f_lock,
+                           *(np.zeros(LEVELS.size) for _ in range(4)))
+    block = dataclasses.replace(block_of(8.4e9, [45.0]), step=relaxing_step(0.5e9, 45.0, deviation))
+    assert block.step.angle[-1] < 5
+    assert model.step_error(relaxing, block) == pytest.approx(1.2, abs=1e-6)
 
 
 # Table and transmitter
@@ -164,6 +252,27 @@ def test_floor_term_counts_only_samples_below_the_zero_envelope_output():
     assert np.allclose(np.abs(output), np.maximum(np.abs(samples), 0.02))
 
 
+@pytest.mark.parametrize("gain", [-5.0, 5.0])
+def test_memory_term_gives_back_the_step_response_it_was_read_from(gain):
+    # read_block takes a tail of a exp(-t / tau) after an envelope step of d as memory_gain = a / d.
+    # The envelope steps up by 0.4 V at sample 10 and down by 0.4 V at sample 50.
+    step, tau = 0.25e-9, 2e-9
+    held = stage(memory=gain)
+    table = model.build_table(held)
+    samples = np.r_[np.full(10, 0.4), np.full(40, 0.8), np.full(40, 0.4)].astype(complex)
+    output = model.transmit(held, table, samples, step, ("envelope",))
+    phase = np.angle(output / samples, deg=True)
+
+    keep = math.exp(-step / tau)
+    expected = np.zeros(samples.size)
+    for at, change in ((10, 0.4), (50, -0.4)):
+        expected[at:] += gain * change * keep ** np.arange(1, samples.size - at + 1)
+    assert np.allclose(phase, expected, atol=1e-6)
+    assert phase[10] == pytest.approx(gain * 0.4 * 0.8825, abs=1e-3)
+    assert phase[50] == pytest.approx(-gain * 0.4 * 0.8825 + gain * 0.4 * 0.8825 ** 41, abs=1e-3)
+    assert np.allclose(np.abs(output), np.abs(samples), atol=1e-12)
+
+
 def test_memory_term_grows_with_the_memory():
     samples = clipped_record(0.9)
     small, large = (evm_of(stage(memory=gain), model.build_table(stage(memory=gain)), samples, ("envelope",))
@@ -172,12 +281,52 @@ def test_memory_term_grows_with_the_memory():
 
 
 def test_share_below_04_v():
-    transmission = model.evm(stage(), symbols=SYMBOLS, oversample=OVERSAMPLE)
+    transmission = model.evm(stage(), symbols=SYMBOLS, oversample=OVERSAMPLE, seeds=(1,))
     samples = clipped_record(0.9)
     below = np.abs(samples) < 0.4
     assert transmission.share_samples == pytest.approx(np.mean(below), abs=1e-3)
     energy = np.abs(samples) ** 2
     assert transmission.share_energy == pytest.approx(np.sum(energy[below]) / np.sum(energy), abs=1e-3)
+
+
+@pytest.mark.parametrize("evms, worst", [({1: -40.0, 2: -33.0}, 2), ({1: -33.0, 2: -40.0}, 1),
+                                         ({3: -41.0, 1: -32.5, 2: -38.0}, 1)])
+def test_worst_seed_has_the_largest_evm(evms, worst):
+    assert model.worst_seed(evms) == worst
+
+
+@pytest.mark.parametrize("evms", [{}, {1: -33.0, 2: float("nan")}, {1: -33.0, 2: None}, {1: "-33"},
+                                  {1: -33.0, 2: float("inf")}])
+def test_worst_seed_refuses_a_missing_or_garbled_evm(evms):
+    with pytest.raises(ModelError, match="no EVM|not a finite"):
+        model.worst_seed(evms)
+
+
+@pytest.mark.parametrize("seeds", [(), (1, 1), ("1",), (1.5,), (-1,), (True,), "12", None, 3])
+def test_evm_refuses_missing_or_garbled_seeds(seeds):
+    with pytest.raises(ModelError, match="seeds"):
+        model.evm(stage(), symbols=SYMBOLS, oversample=OVERSAMPLE, seeds=seeds)
+
+
+@pytest.mark.parametrize("seeds", [(1, 2, 3), (3, 2, 1)])
+def test_evm_is_the_worst_over_seeds_with_that_seeds_terms(seeds):
+    # An uncorrected memory gives each record its own EVM; seed 1's is the worst, first or last
+    remembering = stage(memory=-20.0)
+    alone = {seed: model.evm(remembering, symbols=SYMBOLS, oversample=OVERSAMPLE, seeds=(seed,)) for seed in seeds}
+    assert max(alone, key=lambda seed: alone[seed].evm_db) == 1
+    assert min(value.evm_db for value in alone.values()) < alone[1].evm_db - 0.3
+
+    taken = []
+    worst = model.evm(remembering, symbols=SYMBOLS, oversample=OVERSAMPLE, seeds=seeds,
+                      log=lambda seed, value: taken.append((seed, value)))
+    assert [seed for seed, _ in taken] == list(seeds)
+    assert dict(taken) == worst.seeds
+    assert worst.seeds == pytest.approx({seed: alone[seed].evm_db for seed in seeds}, abs=1e-9)
+    assert worst.seed == 1
+    assert worst.evm_db == pytest.approx(alone[1].evm_db, abs=1e-9)
+    assert worst.terms == pytest.approx(alone[1].terms, abs=1e-9)
+    assert worst.share_samples == alone[1].share_samples
+    assert worst.share_samples != alone[3].share_samples
 
 
 # Settling and step responses
@@ -222,6 +371,14 @@ def block_of(frequency, angles):
     count = len(angles)
     return model.Block(frequency, np.array([0.9, 0.0][:count]), np.array([0.8, 0.03][:count]),
                        np.array([-150.0, 130.0][:count]), np.array(angles, dtype=float),
+                       np.zeros(count), np.zeros(count), np.zeros(count), 0.0, 0.0)
+
+
+def levels_block(frequency, angles):
+    """A Block with the given locking angle at each level, highest level first."""
+    levels = np.array(sorted(angles, reverse=True))
+    count = levels.size
+    return model.Block(frequency, levels, levels.copy(), np.zeros(count), np.array([angles[level] for level in levels]),
                        np.zeros(count), np.zeros(count), np.zeros(count), 0.0, 0.0)
 
 
