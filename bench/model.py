@@ -97,7 +97,7 @@ stage = model.predict(blocks["low"], blocks["high"])
 # referred to the gate; the slope range is f_L cos(angle - offset) at the carrier.
 print("Adler's equation on the gate voltage: gate-referred centre and bandwidth, and the lock range "
       "from the slope at 8.4 GHz, in GHz")
-print(" envelope  amplitude  phase    centre  bandwidth  slope  offset  amp_tau  memory     memory_tau")
+print("  envelope  amplitude    phase   centre  bandwidth   slope  offset  amp_tau    memory      memory_tau")
 for index, level in enumerate(stage.envelope):
     print(f"  {level:5.2f} V  {stage.amplitude[index]:7.4f} V  {float(stage.phase(level)):7.2f}  "
           f"{stage.f_free[index] / 1e9:7.3f}  {stage.f_lock[index] / 1e9:7.3f}  "
