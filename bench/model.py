@@ -93,9 +93,8 @@ for name, (frequency, levels) in RUNS.items():
           f"{block.settle_db:.4f} dB")
 stage = model.predict(blocks["low"], blocks["high"])
 
-# Print the curves. Adler's equation is fitted on the gate voltage, so its centre and bandwidth are
-# referred to the gate; the slope range is f_L cos(angle - offset) at the carrier.
-print("Adler's equation on the gate voltage: gate-referred centre and bandwidth, and the lock range "
+# Print the curves
+print("Adler's equation fitted on the gate voltage gives a gate-referred centre and bandwidth, and the lock range "
       "from the slope at 8.4 GHz, in GHz")
 print("  envelope  amplitude    phase   centre  bandwidth   slope  offset  amp_tau    memory      memory_tau")
 for index, level in enumerate(stage.envelope):
@@ -113,11 +112,12 @@ step_error = model.step_error(stage, carrier)
 if ampm_error_low is not None:
     measure.report(ampm_error_low_deg=ampm_error_low)
 
-# Carry an OFDM record of each seed through table and stage; the worst sets the EVM and its budget terms
+# Carry the OFDM record of each seed through table and stage
 evm_began = time.process_time()
 transmission = model.evm(stage, log=print_seed)
 evm_seconds = time.process_time() - evm_began
-print(f"worst record: seed {transmission.seed}, {transmission.evm_db:.2f} dB; its budget terms and shares below 0.4 V follow")
+print(f"worst record is seed {transmission.seed} at {transmission.evm_db:.2f} dB, and the budget terms and shares "
+      "below 0.4 V are taken from it")
 for term, value in transmission.terms.items():
     print(f"EVM with only the {term} term: {value:.2f} dB")
 print(f"Python took {time.process_time() - python_began:.1f} CPU seconds, {evm_seconds:.1f} of them for the EVM "

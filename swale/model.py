@@ -47,7 +47,7 @@ def adler_fit(angle_low, angle_high, low=LOW, high=HIGH):
 
     Two angles cannot also give a fixed offset between the angle as read and the angle between
     injection and tank. Where there is one, the fit is referred to the reference the angles were
-    read against: it gives the same angles at the two frequencies, and nearly the same angle and
+    read against. It gives the same angles at the two frequencies, and nearly the same angle and
     slope between them, but not the free-running frequency and the lock range. An offset of 42
     degrees with f_free 8.12 GHz and f_L 1.23 GHz fits as 6.68 and 2.10 GHz.
     """
@@ -290,7 +290,7 @@ class Stage:
     """Static curves and dynamics against envelope at the carrier, lowest level first.
 
     f_free and f_lock are Adler's equation fitted without an offset on the locking angle read
-    against the gate voltage: a gate-referred centre frequency and Adler bandwidth. The angle so
+    against the gate voltage, and so are a gate-referred centre frequency and Adler bandwidth. The angle so
     read differs by a fixed offset from the angle between injection and tank, so they are not
     the free-running frequency and the lock range. Between the two runs they give nearly the
     same locking angle and slope of the angle against input frequency (slope_range) as a fit
@@ -379,7 +379,7 @@ def adler_figures(stage, levels=(0.9, 0.4)):
     """Adler's figures of the stage at envelope levels that it holds, in GHz, named for what they are.
 
     adler_centre_gate and adler_bw_gate are f_free and f_L fitted on the gate voltage, not the
-    free-running frequency and the lock range; slope_range is f_L cos(angle - offset) at the carrier.
+    free-running frequency and the lock range. slope_range is f_L cos(angle - offset) at the carrier.
     Each name ends in the level, 09 for 0.9 V.
     """
     figures = {}
@@ -509,7 +509,7 @@ def transmit(stage, table, samples, step, terms=TERMS):
 
 
 def check_seeds(seeds):
-    """Seeds of the OFDM records as a tuple: one or more, distinct, non-negative integers."""
+    """Seeds of the OFDM records as a tuple, which must hold one or more distinct non-negative integers."""
     if isinstance(seeds, (str, bytes)) or not hasattr(seeds, "__iter__"):
         raise ModelError(f"the OFDM seeds must be a sequence of integers, got {seeds!r}")
     seeds = tuple(seeds)

@@ -81,29 +81,29 @@ def offset_angle(frequency, f_free, f_lock, offset=42.0):
 
 
 def test_angles_with_a_fixed_offset_give_gate_referred_figures():
-    # The angle read against the gate is Adler's angle plus 42 degrees, with f_L 1.23 GHz and
-    # f_free 8.12 GHz at 0.9 V, 1.5 and 8.0 GHz at 0.4 V
+    # Add 42 degrees to Adler's angle, as reading it against the gate does, with f_L 1.23 GHz and
+    # f_free 8.12 GHz at 0.9 V, and 1.5 and 8.0 GHz at 0.4 V
     truth = {0.9: (8.12e9, 1.23e9), 0.4: (8.0e9, 1.5e9)}
     low, high = (levels_block(frequency, {level: offset_angle(frequency, *truth[level]) for level in truth})
                  for frequency in (8.3e9, 8.5e9))
     predicted = model.predict(low, high)
     figures = model.adler_figures(predicted)
 
-    # Without the offset the fit is referred to the gate: neither f_free nor the lock range
+    # Fit without the offset, referred to the gate and so neither f_free nor the lock range
     assert figures["adler_bw_gate_09_ghz"] == pytest.approx(2.098, abs=0.005)
     assert figures["adler_centre_gate_09_ghz"] == pytest.approx(6.683, abs=0.005)
     assert figures["adler_bw_gate_04_ghz"] == pytest.approx(2.690, abs=0.005)
     assert figures["adler_centre_gate_04_ghz"] == pytest.approx(6.136, abs=0.005)
 
-    # The slope at the carrier is f_L cos(angle - offset) either way: 1.198 and 1.446 GHz
+    # Take the slope at the carrier, f_L cos(angle - offset) either way (1.198 and 1.446 GHz)
     assert figures["slope_range_09_ghz"] == pytest.approx(1.198, rel=0.01)
     assert figures["slope_range_04_ghz"] == pytest.approx(1.446, rel=0.01)
 
-    # and the angle at the carrier is the offset one, 55.16 and 57.47 degrees
+    # Keep the angle at the carrier (55.16 and 57.47 degrees with the offset)
     assert predicted.angle(0.9) == pytest.approx(55.16, abs=0.3)
     assert predicted.angle(0.4) == pytest.approx(57.47, abs=0.3)
 
-    # No figure is named as a lock range or a free-running frequency
+    # Name no figure as a lock range or a free-running frequency
     assert sorted(figures) == sorted(f"{name}_{level}_ghz" for name in ("adler_bw_gate", "adler_centre_gate", "slope_range")
                                      for level in ("04", "09"))
 
@@ -157,15 +157,15 @@ def ampm_block(deviation):
 
 @pytest.mark.parametrize("deviation", [{0.8: 0.5, 0.5: -1.5, 0.3: 5.0}, {0.8: -1.5, 0.5: 0.5, 0.3: 5.0}])
 def test_ampm_error_is_the_largest_deviation_from_0_4_to_0_9_v(deviation):
-    # The model has the same 12 degrees of AM/PM: its error is the 1.5 degree deviation, whichever
-    # level has it, and the 5 degrees at 0.3 V lie outside the range
+    # Give the model the same 12 degrees of AM/PM. Its error is then the 1.5 degree deviation,
+    # whichever level has it, and the 5 degrees at 0.3 V lie outside the range.
     curved = stage(own_phase=12 * LEVELS / 0.9)
     assert model.ampm_error(curved, ampm_block(deviation)) == pytest.approx(1.5, abs=1e-6)
     assert model.ampm_error(curved, ampm_block(deviation), lowest=0.3) == pytest.approx(5.0, abs=1e-6)
 
 
 def test_ampm_error_sees_an_ampm_of_the_wrong_sign():
-    # A model whose AM/PM runs the other way is 12 / 0.9 * 0.5 * 2 = 13.3 degrees off at 0.4 V
+    # Run the model's AM/PM the other way, 12 / 0.9 * 0.5 * 2 = 13.3 degrees off at 0.4 V
     inverted = stage(own_phase=-12 * LEVELS / 0.9)
     assert model.ampm_error(inverted, ampm_block({})) == pytest.approx(13.33, abs=0.01)
 
@@ -182,7 +182,7 @@ def relaxing_step(f_lock, start, deviation, count=134):
 
 @pytest.mark.parametrize("deviation", [{20: 0.4, 60: -1.2}, {20: -1.2, 60: 0.4}])
 def test_step_error_is_the_largest_deviation_from_adlers_equation(deviation):
-    # f_free at the carrier, so the angle relaxes to 0; f_L 0.5 GHz at 0.9 V, 3 GHz below
+    # Put f_free at the carrier so that the angle relaxes to 0, with f_L 0.5 GHz at 0.9 V and 3 GHz below
     f_lock = np.where(LEVELS > 0.85, 0.5e9, 3e9)
     relaxing = model.Stage(LEVELS, LEVELS.copy(), np.zeros(LEVELS.size), np.full(LEVELS.size, 8.4e9), f_lock,
                            *(np.zeros(LEVELS.size) for _ in range(4)))
@@ -254,8 +254,8 @@ def test_floor_term_counts_only_samples_below_the_zero_envelope_output():
 
 @pytest.mark.parametrize("gain", [-5.0, 5.0])
 def test_memory_term_gives_back_the_step_response_it_was_read_from(gain):
-    # read_block takes a tail of a exp(-t / tau) after an envelope step of d as memory_gain = a / d.
-    # The envelope steps up by 0.4 V at sample 10 and down by 0.4 V at sample 50.
+    # Step the envelope up by 0.4 V at sample 10 and down at sample 50. read_block takes a tail of
+    # a exp(-t / tau) after an envelope step of d as a memory_gain of a / d, so each step must give it back.
     step, tau = 0.25e-9, 2e-9
     held = stage(memory=gain)
     table = model.build_table(held)
@@ -310,7 +310,7 @@ def test_evm_refuses_missing_or_garbled_seeds(seeds):
 
 @pytest.mark.parametrize("seeds", [(1, 2, 3), (3, 2, 1)])
 def test_evm_is_the_worst_over_seeds_with_that_seeds_terms(seeds):
-    # An uncorrected memory gives each record its own EVM; seed 1's is the worst, first or last
+    # Leave a memory uncorrected so that each record has its own EVM, the worst being seed 1's, first or last
     remembering = stage(memory=-20.0)
     alone = {seed: model.evm(remembering, symbols=SYMBOLS, oversample=OVERSAMPLE, seeds=(seed,)) for seed in seeds}
     assert max(alone, key=lambda seed: alone[seed].evm_db) == 1
