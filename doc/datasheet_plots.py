@@ -108,7 +108,7 @@ for level, color in ((0.9, "C0"), (0.4, "C2")):
     free, lock, offset = stage.f_free[index], stage.f_lock[index], stage.offset[index]
     frequencies = np.linspace(max(free - lock, 7.9e9), min(free + lock, 8.9e9), 200)
     axis.plot(frequencies / 1e9, model.adler_angle(frequencies, free, lock, offset), color=color,
-              label=f"Adler's equation, {level} V")
+              label=f"Adler's equation on the gate, {level} V")
     row = list(model.LEVELS).index(level)
     points = [(block.frequency, block.angle[row]) for block in blocks.values() if row < block.angle.size]
     axis.plot(*zip(*[(frequency / 1e9, angle) for frequency, angle in points]), "o", color=color,
