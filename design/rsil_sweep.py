@@ -1,24 +1,35 @@
 #!/usr/bin/env python3
-"""AM/PM, output power and PAE against the degeneration resistor"""
+"""AM/PM, output power and PAE against the degeneration resistor, at equal flatness"""
 
 # Generates doc/rsil_sweep.csv and doc/rsil_sweep.png
 
 import re
-import shutil
-import subprocess
-from concurrent.futures import ThreadPoolExecutor
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from runs import ROOT, figures, sim  # noqa: E402
+from runs import ROOT, RunError, figures, sim, variant  # noqa: E402
 
+CONFIG = "signoff/swale.toml"
+BENCHES = ["pout", "ampm", "osc"]
+TUNING = "tt"
 CORNERS = ["tt", "ss_hot"]
-DEGENERATION = re.compile(r"^(xrdeg[pn] xs[pn] vss vss rsil) w=(\S+)u l=(\S+)u", re.M)
-DRAWN = re.compile(r"^RDEG = \(\S+, \S+\)$", re.M)
 SHEET, HEAD = 7.0, 4.5
+STEP, TRIES = 0.03, 6
+SPREAD = "ampm.spread_deg"
+
+# Three ngspice runs at a time, because the machine is shared
+CORES = ["-j", "3"]
+
+FEED = r"^(xfeed{side} d{side} env coil) l=\S+"
+DEGENERATION = r"^(xrdeg{side} xs{side} vss vss rsil) w=\S+ l=\S+"
+DRAWN = r"^RDEG = \(\S+, \S+\)$"
+
+# From the least rsil the drawing holds (the value drawn) to about 2 and 4 ohm
+# The drawn value comes first, so its AM/PM at the design's feed sets the target for the others.
+POINTS = [("least", 20.0, 0.5), ("middle", 20.0, 4.4), ("most", 20.0, 9.39)]
 
 
 def resistance(width, length):
@@ -26,54 +37,109 @@ def resistance(width, length):
     return SHEET * length / (width + 0.01) + 2 * HEAD / width
 
 
-def variant(name, width, length):
-    """A copy of the project whose quad has the given degeneration."""
-    root = ROOT / "build" / "rsil" / name
-    shutil.rmtree(root, ignore_errors=True)
-    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
-    for file in files:
-        (root / file).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(ROOT / file, root / file)
-    quad = root / "circuit" / "swale_quad.spice"
-    quad.write_text(DEGENERATION.sub(rf"\1 w={width:g}u l={length:g}u", quad.read_text()))
-    script = root / "layout" / "swale_quad.py"
-    script.write_text(DRAWN.sub(f"RDEG = ({width:g}, {length:g})", script.read_text()))
-
-    # Draw and extract the quad with its new degeneration
-    subprocess.run(["make", "extract"], cwd=root, check=True, capture_output=True)
-    return root
-
-
-def measure(point):
-    name, width, length = point
-    folder = sim("signoff/swale.toml", ["pout", "ampm"], ",".join(CORNERS), root=variant(name, width, length))
-    return name, {corner: figures(folder / "pout" / corner) | figures(folder / "ampm" / corner) for corner in CORNERS}
+def measure(name, width, length, feed, corners):
+    """Figures of the benches at each corner, on a copy with this degeneration and feed."""
+    edits = [("layout/swale_quad.py", DRAWN, f"RDEG = ({width:g}, {length:g})")]
+    edits += [("circuit/swale_quad.spice", DEGENERATION.format(side=side), rf"\1 w={width:g}u l={length:g}u")
+              for side in "pn"]
+    edits += [("circuit/swale_load.spice", FEED.format(side=side), rf"\1 l={feed:.3f}n") for side in "pn"]
+    root = variant(f"rsil_{name}_{round(feed * 1000)}p", edits)
+    folder = sim(CONFIG, BENCHES, ",".join(corners), *CORES, root=root)
+    found = {}
+    for corner in corners:
+        found[corner] = {}
+        for bench in BENCHES:
+            try:
+                found[corner] |= {f"{bench}.{key}": value for key, value in figures(folder / bench / corner).items()}
+            except RunError as error:
+                print(f"{name} at {feed:.3f} nH, {corner}: {bench} gave no figures ({error})", flush=True)
+    return found
 
 
-# Sweep from the least rsil the drawing holds (the value drawn) to about 2 and 4 ohm
-points = [("least", 20.0, 0.5), ("middle", 20.0, 4.4), ("most", 20.0, 9.39)]
+def crossing(runs, target):
+    """Feed at which the tuning corner's AM/PM spread crosses the target, by linear interpolation."""
+    feeds = sorted(runs)
+    for low, high in zip(feeds, feeds[1:]):
+        first, second = runs[low][SPREAD], runs[high][SPREAD]
+        if min(first, second) <= target <= max(first, second) and first != second:
+            return low + (high - low) * (target - first) / (second - first)
+    for feed in feeds:
+        if runs[feed][SPREAD] == target:
+            return feed
+    return None
 
-with ThreadPoolExecutor(max_workers=len(points)) as pool:
-    results = dict(pool.map(measure, points))
+
+# Read the design's feed
+load = (ROOT / "circuit" / "swale_load.spice").read_text()
+design_feed = float(re.search(r"^xfeedp dp env coil l=(\S+)n", load, re.M).group(1))
+print(f"design feed {design_feed:g} nH", flush=True)
+
+results = {}
+target = None
+for name, width, length in POINTS:
+    ohm = resistance(width, length)
+    print(f"{name}: rsil {ohm:.2f} ohm", flush=True)
+
+    # Step the feed at the tuning corner until the target AM/PM is bracketed
+    runs = {}
+    feed = design_feed
+    for _ in range(TRIES):
+        found = measure(name, width, length, feed, [TUNING])[TUNING]
+        spread = found.get(SPREAD)
+        print(f"{name}: feed {feed:.3f} nH, AM/PM {spread} deg, {found.get('pout.pout_dbm')} dBm, "
+              f"PAE {found.get('pout.pae_pct')} %, free-running {found.get('osc.fosc_ghz')} GHz", flush=True)
+        if spread is None:
+            break
+        runs[feed] = found
+        if target is None:
+            target = spread
+            print(f"target AM/PM {target:.2f} deg, the design's at {TUNING}", flush=True)
+        if crossing(runs, target) is not None:
+            break
+        feed = round(feed + (STEP if spread > target else -STEP), 3)
+    centred = crossing(runs, target) if target is not None else None
+    if centred is None:
+        print(f"{name}: the feed did not reach the target AM/PM; left out", flush=True)
+        continue
+
+    # Measure every corner at the re-centred feed, reusing a run that landed on it
+    centred = round(centred, 3)
+    print(f"{name}: re-centred feed {centred:.3f} nH", flush=True)
+    found = {TUNING: runs[centred]} if centred in runs else {}
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        found |= measure(name, width, length, centred, missing)
+    results[name] = (ohm, centred, found)
 
 # Write the table
-lines = ["Degeneration,Ohm,Corner,AM/PM spread (deg),Pout (dBm),PAE (%)"]
-for name, point_width, point_length in points:
+if target is None:
+    raise RunError("the design's own AM/PM could not be read, so there is no target")
+header = "Degeneration,Ohm,Feed (nH),Corner,AM/PM spread (deg),Pout (dBm),PAE (%),Free-running (GHz)"
+lines = [f"# generated by design/rsil_sweep.py (make rsil-sweep), feed re-centred for {target:.2f} deg of AM/PM at {TUNING}",
+         header]
+for name, (ohm, centred, found) in results.items():
     for corner in CORNERS:
-        values = results[name][corner]
-        lines.append(f"{name},{resistance(point_width, point_length):.2f},{corner},{values['spread_deg']:.2f},"
-                     f"{values['pout_dbm']:.2f},{values['pae_pct']:.1f}")
+        values = found[corner]
+        cell = lambda key, form: format(values[key], form) if key in values else "none"  # noqa: E731
+        lines.append(f"{name},{ohm:.2f},{centred:.3f},{corner},{cell(SPREAD, '.2f')},{cell('pout.pout_dbm', '.2f')},"
+                     f"{cell('pout.pae_pct', '.1f')},{cell('osc.fosc_ghz', '.3f')}")
 (ROOT / "doc" / "rsil_sweep.csv").write_text("\n".join(lines) + "\n")
 print("\n".join(lines))
 
 # Plot the sweep
-ohms = [resistance(point_width, point_length) for _, point_width, point_length in points]
-figure, axes = plt.subplots(1, 3, figsize=(9, 2.8), constrained_layout=True)
+ohms = [ohm for ohm, _, _ in results.values()]
+keys = (SPREAD, "pout.pout_dbm", "pout.pae_pct")
+labels = ("AM/PM spread (deg)", "Pout (dBm)", "PAE (%)")
+figure, axes = plt.subplots(1, 4, figsize=(11, 2.8), constrained_layout=True)
 for corner, marker in zip(CORNERS, "os"):
-    for axis, key, label in zip(axes, ("spread_deg", "pout_dbm", "pae_pct"), ("AM/PM spread (deg)", "Pout (dBm)", "PAE (%)")):
-        axis.plot(ohms, [results[name][corner][key] for name, *_ in points], marker=marker, label=corner)
-        axis.set_xlabel("rsil (ohm)")
+    for axis, key, label in zip(axes, keys, labels):
+        axis.plot(ohms, [found[corner].get(key, float("nan")) for _, _, found in results.values()],
+                  marker=marker, label=corner)
         axis.set_ylabel(label)
-        axis.grid(True)
+axes[3].plot(ohms, [centred for _, centred, _ in results.values()], marker="o", color="k")
+axes[3].set_ylabel(f"Feed for equal AM/PM at {TUNING} (nH)")
+for axis in axes:
+    axis.set_xlabel("rsil (ohm)")
+    axis.grid(True)
 axes[0].legend()
 figure.savefig(ROOT / "doc" / "rsil_sweep.png", dpi=80)
