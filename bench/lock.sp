@@ -2,7 +2,8 @@ swale lock: output phase drift with the input at fin
 .include ../circuit/swale_pa.spice
 
 * 0 dBm available in total, 0.5 mW from each 50 ohm leg
-.param fin=8.4e9 vleg=0.4472 tstop=8n
+* Run 16 ns, because at a lock edge the stage is still pulling in at 8 ns.
+.param fin=8.4e9 vleg=0.4472 tstop=16n
 
 * Input legs
 vsrcp srcp 0 dc 0 sin(0 {vleg} {fin} 0 0 0)
