@@ -1,10 +1,11 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and its fix. Figures are from the schematic at
-the typical corner: either the named bench through ``signoff sim``, or, for the quad and
-load on their own, design sweeps with an ideal 8.4 GHz gate drive that are not kept in
-the project.
+Each entry gives what failed, its cause and its fix. The earlier entries, up to the drawing
+of the quad, come from the schematic at the typical corner, through the named bench in
+``signoff sim`` or, for the quad and load on their own, from design sweeps with an ideal
+8.4 GHz gate drive that are not kept in the project. Later entries name their netlist,
+corner and run.
 
 Wide hv instances starve the loop
 ---------------------------------
@@ -208,15 +209,35 @@ strips and the capacitors' bottom plates, and the two sides agree within 0.4 fF.
 Extracted quad too slow to simulate
 -----------------------------------
 
-Magic's extraction of the quad holds every finger as its own device, 768 in all with the
-dummies, and ``pout`` on it took 136 s of analysis against 4 s on the schematic. The
-rows that name the extracted core would not fit in a CI run. ``layout/merge_fingers.py``
-folds the fingers back into the schematic's 10 um, four-finger units with their extracted
-junction areas, drops the shorted dummies and keeps every extracted capacitor, and signoff
-checks that this netlist matches the layout. The units carry the kit's gate resistance for
-a four-finger instance, which is higher than that of four separate fingers, so the merged
-quad is the pessimistic of the two (the idle crossing is 7.78 GHz merged against 8.18 GHz
-finger by finger, at tt with the same load).
+Magic's extraction of the quad holds every finger as its own device, 832 in all with the
+dummies, and ``pout`` on it takes about 140 s of analysis against 6 s on the schematic, so
+the rows that name the extracted core would not fit in a CI run. The fingers are folded
+(next entry).
+
+Merged units that counted capacitance twice
+-------------------------------------------
+
+The first fold, ``layout/merge_fingers.py``, rebuilt each 10 um, four-finger unit of the
+schematic with its extracted junction areas, but dropped the ``pre_layout=0`` that the
+extraction writes on every finger. The kit's model then added back the overlap and fringe
+capacitance that Magic had already extracted, about 50 fF more on each cross-coupled gate,
+and a four-finger unit does not keep the gate resistance of four separate fingers. The load
+was tuned on that netlist. With the same 0.37 nH feed at tt, the merged quad gave 8.77 dBm,
+15.7 % PAE, a loop gain of 1.35 and 6.2 degrees of AM/PM (``signoff sim`` and CI of commit
+f660346), while signoff's own finger-by-finger extraction gave 9.72 dBm, 21.1 % and 2.36
+(``signoff sim`` with ``design/fingers.toml``) and 24.0 degrees (design review, finding 27). ``layout/fold_fingers.py`` now writes each set of identical
+fingers once with ``m=`` their count, keeping every parameter as extracted, and refuses a
+fold that loses, adds or changes a finger or any other line. The folded netlist gives the
+fingers' figures to four digits (``make fold-check``), and the load was retuned on it.
+
+Lock read while the stage was still pulling in
+----------------------------------------------
+
+With the retuned load, the 8 ns ``lock`` run at 8.2 GHz read 0.91 degree of drift at tt and
+1.26 and 1.31 degrees at 8.2 and 8.6 GHz at ss_cold (``signoff sim`` with the folded quad,
+commit 4ddbd05). The stage was still pulling in, and
+in a run of 16 ns the drift at tt was 0.04 degree. The bench now runs 16 ns, and
+``make settle`` doubles it again.
 
 Bias copies starved at the low rail
 -----------------------------------
