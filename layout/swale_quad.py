@@ -37,33 +37,40 @@ CENV = (57.7, 57.7)
 UNIT_GAP = 0.6
 DRAIN_GAP = 1.06
 SPINE = 1.6
+STRAP_SHORT = 4.0
+STACK_MARGIN = 1.3
 GATE_BUS = 0.6
 SOURCE_FROM = 1.0
 SOURCE_BUS = 1.0
 BUS_GAP = 0.6
 JOIN = 0.8
-GATE_LINK = 1.5
-GATE_LANDING = 4.0
+GATE_LINK = 4.0
+GATE_LANDING = 6.0
 LANDING = 3.9
 RING = 1.0
 RISER = 2.5
+DRAIN_STRAP = 6.0
 GATE_RISER = 3.0
+GATE_WIDEN = 4.0
 SOURCE_RISER = 6.0
 TM1 = 1.64
 CLEAR = 8.0
 LAND = 3.5
 PAD = 6.0
+HEAD_PAD = 4.0
 GAP = 3.0
 CAP_GAP = 8.0
-VSS_STRAP = 3.0
-VSS_LAYERS = ("Metal1", "Metal2", "Metal3")
+VSS_STRAP = 6.0
+VSS_PLATE = 7.0
+VSS_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 
 # Largest MIM the kit allows in one device (MIM.g), um2
 MIM_MAX = 5625
 
 OUT = Path(__file__).resolve().parent.parent / "build/layout/swale_quad.gds"
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "ThickGateOx": (44, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-          "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0)}
+          "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0),
+          "TopMetal2": (134, 0)}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -98,6 +105,15 @@ def vias(x1, y1, x2, y2, bottom, upper):
         columns, rows = max(1, int((x2 - x1 - TM1) / 0.84) + 1), max(1, int((y2 - y1 - TM1) / 0.84) + 1)
         for i, j in itertools.product(range(columns), range(rows)):
             via(xc + (i - (columns - 1) / 2) * 0.84, yc + (j - (rows - 1) / 2) * 0.84, "Metal5", "TopMetal1")
+
+
+def top_vias(x1, y1, x2, y2):
+    """Fill a box of TopMetal1 with TopVia2 cuts, leaving the enclosure at its edges."""
+    columns, rows = max(1, int((x2 - x1 - 1.9) / 1.96) + 1), max(1, int((y2 - y1 - 1.9) / 1.96) + 1)
+    for i, j in itertools.product(range(columns), range(rows)):
+        x = round(((x1 + x2) / 2 + (i - (columns - 1) / 2) * 1.96) / 0.005) * 0.005
+        y = round(((y1 + y2) / 2 + (j - (rows - 1) / 2) * 1.96) / 0.005) * 0.005
+        box("TopVia2", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
 
 
 def label(layer, name, x, y, port=True):
@@ -214,7 +230,7 @@ def array(yc, units, between, nets, risers, taps):
         gate_join = dummy + 0.9 * out
         clear = -out * (risers["drain"] + RISER / 2 + 1.0)
         box("ThickGateOx", left - 0.27, y - TIER / 2 - 0.52, right + 0.27, y + TIER / 2 + 0.52)
-        used = set()
+        reals = {}
 
         for r, sign in ((2 * t, 1), (2 * t + 1, -1)):
             edge = y + sign * TIER / 2
@@ -222,8 +238,7 @@ def array(yc, units, between, nets, risers, taps):
             def u(d):
                 return edge + sign * d
 
-            real = {j + DUMMIES for j in rows[r]}
-            used |= real
+            real = reals[sign] = {j + DUMMIES for j in rows[r]}
             for column in range(columns):
                 x0 = left + column * PITCH - active.left
                 place(unit, x0, edge - HEIGHT if sign > 0 else edge)
@@ -239,13 +254,12 @@ def array(yc, units, between, nets, risers, taps):
                         via(x0 + finger.center().x, u(0.4), "GatPoly", "Metal1")
                     continue
 
-                # Contact the gate bar, run sources out to their bus and drains into the spine gap
+                # Contact the gate bar and run the sources out to their bus
                 for x in DRAINS:
-                    via(x0 + x, u(0.4), "GatPoly", "Metal1")
-                    box("Metal1", x0 + x - 0.15, u(0.24), x0 + x + 0.15, u(0.56))
-                    via(x0 + x, u(0.4), "Metal1", "Metal3")
-                    box("Metal2", x0 + x - 0.13, u(0.1), x0 + x + 0.13, u(0.7))
-                    box("Metal1", x0 + x - 0.08, y, x0 + x + 0.08, y + sign * DRAIN_GAP / 2)
+                    via(x0 + x, u(0.4), "GatPoly", "Metal1", 3, 1)
+                    box("Metal1", x0 + x - 0.5, u(0.24), x0 + x + 0.5, u(0.56))
+                    via(x0 + x, u(0.4), "Metal1", "Metal3", 2, 1)
+                    box("Metal2", x0 + x - 0.4, u(0.1), x0 + x + 0.4, u(0.7))
                 for x in SOURCES:
                     box("Metal1", x0 + x - 0.08, edge, x0 + x + 0.08, u(SOURCE_FROM + SOURCE_BUS))
                 for x in SOURCES if not taps else []:
@@ -273,16 +287,14 @@ def array(yc, units, between, nets, risers, taps):
                     box(layer, clear, band[0], -out * (risers["source"] + SOURCE_RISER / 2), band[1])
                 vias(min(clear, -out * risers["gate"]), band[0], max(clear, -out * risers["gate"]), band[1], "Metal2", "Metal4")
 
-        # Join the rows' gates and leave along the spine gap, widening past the drain riser
+        # Join the rows' gates over the far dummy and take them out to the gate riser
         box("Metal3", gate_join - JOIN / 2, y - TIER / 2 - 0.4, gate_join + JOIN / 2, y + TIER / 2 + 0.4)
         far = -out * risers["gate"]
-        box("Metal3", gate_join, y - DRAIN_GAP / 2 + 0.1, clear, y + DRAIN_GAP / 2 - 0.1)
         for layer in ("Metal3", "Metal4"):
-            box(layer, clear, y - GATE_LINK / 2, far - out * GATE_RISER / 2, y + GATE_LINK / 2)
-        stop = far + out * (GATE_RISER / 2 + 0.3)
-        vias(min(clear, stop), y - GATE_LINK / 2, max(clear, stop), y + GATE_LINK / 2, "Metal3", "Metal4")
-        for layer in ("Metal3", "Metal4"):
+            box(layer, gate_join - out * JOIN / 2, y - TIER / 2, clear, y + TIER / 2)
+            box(layer, clear, y - GATE_LINK / 2, far, y + GATE_LINK / 2)
             box(layer, far - GATE_RISER / 2, y - GATE_LANDING / 2, far + GATE_RISER / 2, y + GATE_LANDING / 2)
+        vias(min(gate_join, clear), y - TIER / 2, max(gate_join, clear), y + TIER / 2, "Metal3", "Metal4")
         vias(far - GATE_RISER / 2, y - GATE_LANDING / 2, far + GATE_RISER / 2, y + GATE_LANDING / 2, "Metal3", "TopMetal1")
 
         # Land both rows' sources on the source riser through one pad
@@ -293,15 +305,23 @@ def array(yc, units, between, nets, risers, taps):
                 box(layer, far - SOURCE_RISER / 2, y - reach_y, far + SOURCE_RISER / 2, y + reach_y)
             vias(far - SOURCE_RISER / 2, y - reach_y, far + SOURCE_RISER / 2, y + reach_y, "Metal2", "TopMetal1")
 
-        # Stack the drains up to the spine and land the spine on its riser
-        xs = [left + column * PITCH + x for column in sorted(used) for x in DRAINS]
-        for x in xs:
-            via(x, y, "Metal1", "Metal5", 1, 2)
-            for layer in ("Metal2", "Metal3", "Metal4"):
-                box(layer, x - 0.13, y - 0.35, x + 0.13, y + 0.35)
+        # Stack each drain strip to Metal5 and strap the spine in TopMetal1 up to its riser
+        # The stacks stop short of the gate bars and the strap short of the other side's riser, where
+        # each would add more capacitance than it saves in resistance.
+        used = reals[1] | reals[-1]
+        for column in used:
+            low = y - TIER / 2 + STACK_MARGIN if column in reals[-1] else y - 0.4
+            high = y + TIER / 2 - STACK_MARGIN if column in reals[1] else y + 0.4
+            for x in DRAINS:
+                vias(left + column * PITCH + x - 0.15, low, left + column * PITCH + x + 0.15, high, "Metal1", "Metal5")
+        xs = [left + column * PITCH + x for column in used for x in DRAINS]
         spine_end = (max(xs) if out < 0 else min(xs)) - 0.3 * out
         riser = out * risers["drain"]
         box("Metal5", spine_end, y - SPINE / 2, riser + out * RISER / 2, y + SPINE / 2)
+        strap_end = spine_end + out * STRAP_SHORT
+        box("TopMetal1", strap_end, y - TM1 / 2, riser, y + TM1 / 2)
+        edge = riser - out * RISER / 2
+        vias(min(strap_end, edge), y - TM1 / 2, max(strap_end, edge), y + TM1 / 2, "Metal5", "TopMetal1")
         box("Metal5", riser - RISER / 2, y - LANDING / 2, riser + RISER / 2, y + LANDING / 2)
         vias(riser - RISER / 2, y - LANDING / 2, riser + RISER / 2, y + LANDING / 2, "Metal5", "TopMetal1")
         tiers.append(y)
@@ -349,6 +369,10 @@ inj_x = risers_for(INJ_UNITS)
 cross_between = 2 * (SOURCE_FROM + SOURCE_BUS) + BUS_GAP
 cross_ring, cross = array(0, CROSS_UNITS, cross_between, {"drain": ("dp", "dn"), "gate": ("xgp", "xgn"),
                           "source": ("xsp", "xsn")}, cross_x, taps=False)
+
+# Stack vss over the cross ring's top edge
+# The top tier is p, so its outer source bus would otherwise couple to the dn bottom plate with no match on the dp side.
+vias(cross_ring.left, cross_ring.top - RING, cross_ring.right, cross_ring.top, "Metal1", "Metal5")
 ccoup_bottom = cross_ring.top + 1.5 * LAND + 0.5
 ccoup_top = ccoup_bottom + CCOUP[1]
 cneu_bottom = ccoup_top + 2.0
@@ -367,27 +391,35 @@ for sign, drain, cross_gate, inj_gate in ((-1, "dp", "xgn", "gn"), (1, "dn", "xg
     ccoup = cap(CCOUP, sign * max(CAP_GAP / 2 + CCOUP[0] / 2, x_outer - CCOUP[0] / 2), ccoup_bottom + CCOUP[1] / 2)
     cneu = cap(CNEU, sign * inj_x["gate"], cneu_bottom + CNEU[1] / 2)
     box("Metal5", cneu.left + 0.6, ccoup.top - 1, cneu.right - 0.6, cneu.bottom + 1)
-    label("Metal5", drain, ccoup.left + 0.3 if sign < 0 else ccoup.right - 0.3, ccoup.center().y)
 
-    # Land the drain risers on the bottom plates
-    # Both sides run to the far tier, so that each passes the same number of the other side's links.
-    x = sign * cross_x["drain"]
-    riser(x, min(cross) - SPINE / 2, ccoup_bottom - LAND + 0.8, RISER)
-    land(x, ccoup_bottom - LAND, ccoup.bottom)
-    x = sign * inj_x["drain"]
-    riser(x, ccoup_top + LAND - 0.8, max(inj) + SPINE / 2, RISER)
-    land(x, ccoup_top + LAND, ccoup.top)
+    # Land the drain risers on the bottom plates and strap both arrays' risers in TopMetal2
+    # Each riser spans its array from ring to ring, so that it crosses every source bus and gate link of the other side.
+    cross_drain, inj_drain = sign * cross_x["drain"], sign * inj_x["drain"]
+    riser(cross_drain, cross_ring.bottom + RING, ccoup_bottom - LAND + 0.8, RISER)
+    land(cross_drain, ccoup_bottom - LAND, ccoup.bottom)
+    riser(inj_drain, ccoup_top + LAND - 0.8, inj_ring.top - RING, RISER)
+    land(inj_drain, ccoup_top + LAND, ccoup.top)
+    top_vias(cross_drain - RISER / 2, cross_ring.bottom + RING, cross_drain + RISER / 2, ccoup_bottom - LAND)
+    top_vias(inj_drain - RISER / 2, ccoup_top + LAND, inj_drain + RISER / 2, inj_ring.top - RING)
+    strap = (inj_drain - sign * RISER / 2, inj_drain - sign * RISER / 2 + sign * DRAIN_STRAP)
+    box("TopMetal2", strap[0], cross_ring.bottom + RING, strap[1], ccoup_top + LAND)
+    box("TopMetal2", inj_drain - RISER / 2, ccoup_top, inj_drain + RISER / 2, inj_ring.top - RING)
+    label("TopMetal2", drain, sum(strap) / 2, ccoup.center().y)
 
     # Run the gate risers into the top plates
     riser(sign * cross_x["gate"], rbias_top, ccoup_bottom + 2, GATE_RISER)
     riser(sign * inj_x["gate"], cneu_top - 2, inj_ring.top - RING, GATE_RISER)
+
+    # Widen the cross gate riser inward along its array
+    x = sign * (cross_x["gate"] - GATE_RISER / 2 - GATE_WIDEN)
+    box("TopMetal1", x, min(cross) - GATE_LANDING / 2, sign * cross_x["gate"], ccoup_bottom + 2)
     label("TopMetal1", inj_gate, sign * inj_x["gate"], inj_y)
     label("TopMetal1", cross_gate, sign * cross_x["gate"], 0, port=False)
 
 # Bias the cross gates from vbx below the cross pair
 vbx_y = rbias_y - RBIAS[1] / 2 - 3.0
-rdeg_y = vbx_y - 5.0 - RDEG[1]
-vbx = cap(CVBX, 0, rdeg_y - RDEG[1] / 2 - 4.0 - CVBX[1] / 2)
+rdeg_y = vbx_y - 7.0 - RDEG[1]
+vbx = cap(CVBX, 0, rdeg_y - RDEG[1] / 2 - VSS_PLATE - CVBX[1] / 2)
 for sign, gate, source in ((-1, "xgn", "xsn"), (1, "xgp", "xsp")):
     low, high = resistor("rppd", RBIAS, sign * cross_x["gate"], rbias_y)
     for head in (low, high):
@@ -396,41 +428,44 @@ for sign, gate, source in ((-1, "xgn", "xsn"), (1, "xgp", "xsp")):
     box("TopMetal1", sign * cross_x["gate"], vbx_y - TM1 / 2, 0, vbx_y + TM1 / 2)
 
     # Degenerate the sources
-    # The source riser lands on a pad as wide as the rsil head, and the far head sits on a substrate strip.
+    # The source riser, doubled in TopMetal2, lands on a pad as wide as the rsil head, and the far head sits on the vss plate.
     x = sign * (cross_x["source"] + SOURCE_RISER / 2 - RDEG[0] / 2)
     low, high = resistor("rsil", RDEG, x, rdeg_y)
     pad = (x - RDEG[0] / 2 + 0.02, x + RDEG[0] / 2 - 0.02)
-    box("Metal1", pad[0], high.bottom, pad[1], high.top + 2.0)
-    box("TopMetal1", pad[0], high.top, pad[1], high.top + 2.0)
-    vias(pad[0] + 0.1, high.top + 0.1, pad[1] - 0.1, high.top + 1.9, "Metal1", "TopMetal1")
+    box("Metal1", pad[0], high.bottom, pad[1], high.top + HEAD_PAD)
+    box("TopMetal1", pad[0], high.top, pad[1], high.top + HEAD_PAD)
+    vias(pad[0] + 0.1, high.top + 0.1, pad[1] - 0.1, high.top + HEAD_PAD - 0.1, "Metal1", "TopMetal1")
     riser(sign * cross_x["source"], high.top + 1.0, cross_ring.top - RING, SOURCE_RISER)
+    x = sign * cross_x["source"]
+    strap = (x - SOURCE_RISER / 2, high.top + 2.0, x + SOURCE_RISER / 2, cross_ring.top - RING)
+    box("TopMetal2", *strap)
+    top_vias(*strap)
     tap(pad[0], low.top - 2.6, pad[1], low.top - 1.0)
     box("Metal1", pad[0], low.top - 2.6, pad[1], low.top)
-    for layer in VSS_LAYERS:
-        box(layer, pad[0] if sign > 0 else pad[1], low.top - 2.6, 0, low.top - 1.0)
-    vias(min(pad), low.top - 2.6, max(pad), low.top - 1.0, "Metal1", VSS_LAYERS[-1])
+    plate_top = low.top - 1.0
     label("TopMetal1", source, sign * cross_x["source"], 0, port=False)
 
-# Return the rsils and the bias decoupling to the cross ring
-return_y = rdeg_y - RDEG[1] / 2 - 2.0
+# Join the rsils' far heads and the bias decoupling on one vss plate
 for layer in VSS_LAYERS:
-    box(layer, -VSS_STRAP / 2, return_y, VSS_STRAP / 2, cross_ring.bottom + RING)
-vias(-VSS_STRAP / 2, cross_ring.bottom, VSS_STRAP / 2, cross_ring.bottom + RING, "Metal1", VSS_LAYERS[-1])
-box("Metal5", -0.5, vbx.center().y, 0.5, return_y + 0.5)
-via(0, return_y + 0.5, "Metal1", "Metal5", 3, 2)
+    box(layer, -max(pad), vbx.top, max(pad), plate_top)
+vias(-max(pad), vbx.top, max(pad), plate_top, "Metal1", "Metal5")
 box("TopMetal1", -TM1 / 2, vbx_y, TM1 / 2, vbx.center().y)
 label("TopMetal1", "vbx", 0, vbx.center().y)
 
-# Join the two rings
+# Return the plate to the cross ring and join the two rings
 for layer in VSS_LAYERS:
+    box(layer, -VSS_STRAP / 2, plate_top, VSS_STRAP / 2, cross_ring.bottom + RING)
+vias(-VSS_STRAP / 2, cross_ring.bottom - 2.0, VSS_STRAP / 2, cross_ring.bottom + RING, "Metal1", "Metal5")
+for layer in VSS_LAYERS[:-1]:
     box(layer, -VSS_STRAP / 2, cross_ring.top - RING, VSS_STRAP / 2, inj_ring.bottom + RING)
-for ring in (cross_ring.top - RING, inj_ring.bottom):
-    vias(-VSS_STRAP / 2, ring, VSS_STRAP / 2, ring + RING, "Metal1", VSS_LAYERS[-1])
+vias(-VSS_STRAP / 2, inj_ring.bottom - 1.0, VSS_STRAP / 2, inj_ring.bottom + RING, "Metal1", VSS_LAYERS[-2])
 
-# Put the envelope decoupling on top
+# Put the envelope decoupling on top, its bottom plate reaching down to the ring
 env = cap(CENV, 0, inj_ring.top + GAP + CENV[1] / 2 + 0.6)
-box("Metal5", -0.5, inj_ring.top - RING / 2, 0.5, env.center().y)
-via(0, inj_ring.top - RING / 2, "Metal1", "Metal5", 3, 2)
+box("Metal1", inj_ring.left, inj_ring.top - RING, inj_ring.right, env.bottom)
+for layer in VSS_LAYERS[1:]:
+    box(layer, inj_ring.left, inj_ring.top + 0.5, inj_ring.right, env.bottom + 0.6)
+vias(inj_ring.left, inj_ring.top + 0.5, inj_ring.right, env.bottom, "Metal1", "Metal5")
 label("TopMetal1", "env", 0, env.center().y)
 label("Metal1", "vss", 0, inj_ring.top - RING / 2)
 
