@@ -4,7 +4,7 @@ BENCHES = func pout lock ampm startup osc loopgain driver detune model
 SIGNOFF = signoff/swale.toml
 PYTHON_EXE ?= python3
 
-.PHONY: all layout extract png plots table test pytest signoff crossings settle model-checks kick rsil-sweep mismatch-hot clean
+.PHONY: all layout extract png plots table test pytest signoff crossings settle model-checks kick rsil-sweep rc-check mismatch-hot clean
 
 all: extract table
 
@@ -63,6 +63,9 @@ kick:
 
 rsil-sweep:
 	python3 design/rsil_sweep.py
+
+rc-check: build/layout/swale_quad.gds
+	python3 design/rc_check.py
 
 mismatch-hot:
 	signoff sim $(SIGNOFF) ampm --corner ss_hot --samples 8

@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,7 +24,8 @@ def sim(config, benches, corner, *options, root=ROOT):
     print(done.stdout.strip(), done.stderr.strip(), sep="\n", flush=True)
 
     # A missed row also ends signoff sim with a non-zero status, so only a missing folder is an error here
-    folder = Path(root) / "build" / "signoff" / f"{Path(config).stem}.sim.{'+'.join(benches)}" / "spec"
+    name = tomllib.loads((Path(root) / config).read_text()).get("name", Path(config).stem)
+    folder = Path(root) / "build" / "signoff" / f"{name}.sim.{'+'.join(benches)}" / "spec"
     if not folder.is_dir():
         raise RunError(f"signoff sim wrote no runs in {folder}")
     return folder
