@@ -1,13 +1,21 @@
 # swale switch quad layout
 
+import atexit
 import itertools
 import math
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
+
+# Give the kit's PCell loader a temporary folder of its own, because it writes and deletes
+# fixed file names there and two drawings at once break each other.
+tempfile.tempdir = tempfile.mkdtemp(prefix="swale_quad_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
