@@ -28,10 +28,10 @@ xkick pg su vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 xcopyn vbn pg vdd vdd sg13_lv_pmos w=80u l=1u ng=16 m=4 $ 200 uA, so vbn is four times stiffer
 xunit vbn vbn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=4
 
-* Injection-gate bias, 300 uA into one injection unit
-* It sits about 0.25 V over threshold, so the driver can swing the injection gates by 0.85 V
-* without taking them below 0 V.
-xcopyq vbq pg vdd vdd sg13_lv_pmos w=80u l=1u ng=16 m=6 $ 300 uA
+* Injection-gate bias, 400 uA into one injection unit
+* It sits about 0.3 V over threshold, so the driver can swing the injection gates by 0.85 V
+* at ff_cold without taking them below 0 V.
+xcopyq vbq pg vdd vdd sg13_lv_pmos w=80u l=1u ng=16 m=8 $ 400 uA
 xrepq vbq vbq vss vss sg13_hv_nmos w=10u l=0.45u ng=4 $ the injection unit itself, so vbq tracks the hv threshold
 
 * Cross-coupled gate bias, 250 uA a unit into four cross-coupled units
