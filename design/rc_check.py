@@ -7,7 +7,7 @@ import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from runs import ROOT, figures, sim
+from runs import ROOT, RunError, figures, sim
 
 EXTRACTIONS = {"capacitance only": "layout/extract.toml", "with resistance": "layout/extract_rc.toml"}
 POWER_BOUND = 0.2
@@ -18,7 +18,9 @@ CPU = re.compile(r"^Total analysis time \(seconds\) = ([\d.]+)$", re.M)
 def measure(config):
     folder = sim(config, ["pout"], "tt") / "pout" / "tt"
     seconds = CPU.search((folder / "run.log").read_text())
-    return figures(folder) | {"cpu_s": float(seconds.group(1)) if seconds else float("nan")}
+    if not seconds:
+        raise RunError(f"{folder}: no analysis time, so the run did not finish")
+    return figures(folder) | {"cpu_s": float(seconds.group(1))}
 
 
 # Run both extractions of the fingers side by side, one ngspice each
