@@ -1,14 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before and during the first transistor-level design, by reviewers
-who had only the specification, the locked limits and the plan. The first stage was then
-measured as a whole, and the plan was revised from those measurements and reviewed again.
+The architecture was reviewed before and during the first transistor-level design, by
+reviewers who had only the specification, the locked limits and the architecture. The first
+stage was then measured as a whole, the architecture was revised from those measurements and
+reviewed again, and the drawn and modelled stage was measured once more.
 Each finding below is a failing case, with its severity, the fix taken and the test or run
 that covers it. "Exists" says whether that test or run is in the project now.
 
-Plan review
------------
+Architecture review
+-------------------
 
 .. list-table::
    :header-rows: 1
@@ -49,14 +50,14 @@ Plan review
        supply
      - yes
    * - The quad's drain capacitance is two to four times the class-E ceiling, so the
-       output chain loses more than planned.
+       output chain loses more than budgeted.
      - major
      - Network loss budget 2 dB, output 9 dBm, drain efficiency 50 %, PAE 18 %.
      - ``pout`` printing drain power, drain efficiency and the drain voltage at the injection
        switch's turn-on (``turnon_share``) at every corner
      - yes
-   * - A clipped OFDM record spends most of its samples below 0.4 V, where the plan had
-       no block data.
+   * - A clipped OFDM record spends most of its samples below 0.4 V, where the architecture
+       had no block data.
      - major
      - The model's block runs cover 0 to 0.9 V in ten levels. The model refuses an envelope
        outside them and prints the share of samples and of energy below 0.4 V.
@@ -78,7 +79,7 @@ Plan review
        larger settles to the same output and frequency within 0.01 dB at tt, ss_cold and
        ff_cold; at ss_hot neither kick starts an oscillation)
      - yes
-   * - The first plan's runs came to 188 core-minutes, beyond a 2-core CI machine.
+   * - The first architecture's runs came to 188 core-minutes, beyond a 2-core CI machine.
      - major
      - Per-bench CPU budgets, simulated time cut to settling plus measured cycles.
      - CPU time of each bench recorded in the README
@@ -109,7 +110,7 @@ Second review
      - The block runs are locked and cover 0 to 0.9 V, so the curves below 0.4 V are
        measured, not extrapolated. They are taken at 8.3 and 8.5 GHz rather than 8.4 GHz,
        because the agreement row would otherwise pass by construction (the last finding of
-       the review of the revised plan). Table and model share the predicted 8.4 GHz curve,
+       the review of the revised architecture). Table and model share the predicted 8.4 GHz curve,
        so a design run compares it with an 8.4 GHz transistor run down to 0 V.
      - ``model`` bench, ``make model-checks`` (``ampm_error_low_deg`` in
        ``doc/model_checks.csv``)
@@ -117,12 +118,12 @@ Second review
    * - A class-E network at q near 1.4 is inductive by 34 degrees at 8.4 GHz, so a
        directly coupled pair free-runs near 9.4 GHz, outside the lock range.
      - major
-     - The network was tuned on the transistor quad for output power, self-oscillation
-       and AM/PM together, so the idle quad free-runs below 8.4 GHz (7.8 GHz at tt in ``osc``)
-       and the stage locks from 8.0 to 8.8 GHz at every corner in ``lock``, both on the
-       schematic. A lag resistor in the gate
-       path was tried and stopped the oscillation. Zero-voltage switching is given up,
-       and the free-running frequency budget is missed.
+     - The network is tuned on the transistor quad for output power, self-oscillation
+       and AM/PM together, so the idle quad free-runs below 8.4 GHz (7.97 GHz at tt in
+       ``osc``) and the stage locks from 8.0 to 8.8 GHz at every corner in ``lock``, both
+       with the folded extracted quad. A lag resistor in the gate path was tried and stopped
+       the oscillation. Zero-voltage switching is given up, and the free-running frequency
+       budget is missed.
      - ``osc``, ``pout``, ``ampm``
      - yes
    * - Lock range fitted from input-referred phase includes the driver's phase slope, so
@@ -205,7 +206,8 @@ Review of the first transistor-level stage
      - yes
    * - The quad is 110 repeated instances, and ``ampm`` costs 114 s.
      - minor
-     - ``m=`` on the kit transistors, and the extracted quad's fingers merged back into units.
+     - ``m=`` on the kit transistors, and the extracted quad's identical fingers folded into
+       ``m=`` copies.
      - CPU seconds per bench in the README
      - yes
    * - The block diagram drew ``vbx`` into the driver and ``env`` into the quad.
@@ -214,8 +216,8 @@ Review of the first transistor-level stage
      - Reading
      - yes
 
-Review of the revised plan
---------------------------
+Review of the revised architecture
+----------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -229,16 +231,16 @@ Review of the revised plan
    * - Detuning at the corners turns into AM/PM through the lock range's growth at low
        envelope.
      - blocker
-     - The lock range is 1.3 GHz at tt, and the free-running frequency is placed where the
+     - The lock range is 1.34 GHz at tt, and the free-running frequency is placed where the
        detuning grows in step with the lock range, which keeps the locking angle's own change
-       at 8.4 GHz to -2.0 degrees at tt. The trim is not built, because the remaining AM/PM at
-       the slow corners comes from the gate phase, not the detuning.
+       at 8.4 GHz to 1.1 degrees at tt (``detune``, folded extracted quad). The trim is not
+       built.
      - ``detune`` with the ``lock_range`` and ``detuning`` rows, ``ampm`` at every corner
      - yes (rows open at ss_cold)
    * - Class-E stress from a long conduction angle at the optimum duty.
      - blocker
-     - The stage runs far below the class-E optimum. The largest terminal pair is 1.71 V at
-       ff_cold, so no duty limit is needed.
+     - The stage runs far below the class-E optimum. The largest terminal pair is 1.82 V
+       (``pout`` at tt, folded extracted quad), so no duty limit is needed.
      - ``pout`` with the ``quad_stress_budget`` row at every corner (``injection_duty``
        printed)
      - yes
@@ -250,7 +252,7 @@ Review of the revised plan
      - yes
    * - CPU of a ten-level ``ampm`` and of the model.
      - major
-     - ``m=``, merged extraction, ``ampm`` steps 0.9 to 0.4 V and 0 V. The model's runs hold
+     - ``m=``, folded extraction, ``ampm`` steps 0.9 to 0.4 V and 0 V. The model's runs hold
        ten levels and stop the 8.4 GHz run at 0.4 V.
      - CPU seconds per bench and the CI wall time in the README
      - yes (the model bench is over its 4 core-minutes under CI's load, ``model-cpu`` open)
@@ -276,3 +278,138 @@ Review of the revised plan
        and is caught, and the step-up capacitor fault, which moves it to 4.64 degrees at tt
        (refused at ss_cold and ff_cold, so not counted as caught)
      - yes
+
+Review of the drawn and modelled stage
+--------------------------------------
+
+The stage with its drawn quad and model was measured again: a clean-clone CI run, waveforms
+at tt and ss_hot, the drawn quad's extraction rebuilt and compared device by device, a power
+breakdown by device, the degeneration re-centred at each value, and the model against runs
+it was not built on. The figures in the fix column come from ``signoff sim`` with the folded
+extracted quad at commit 6174ef9 unless a line names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 20 8
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - The merged extraction counted the devices' overlap and fringe capacitance twice,
+       because it dropped the ``pre_layout=0`` that the extraction writes. The load had been
+       tuned on it, and on the faithful netlist the same stage gave 24 degrees of AM/PM at tt.
+     - blocker
+     - ``layout/fold_fingers.py`` folds identical fingers into ``m=`` copies that keep every
+       parameter, and refuses a fold that changes any finger or other line. The load was
+       retuned on it.
+     - ``tests/test_fold.py``, ``make fold-check`` (``doc/fold_check.csv``)
+     - yes
+   * - On the faithful netlist the feed coil sets one trade of AM/PM against PAE, and the
+       slow hot corner misses output power, PAE and AM/PM on any point of it.
+     - blocker
+     - The load was retuned at tt (60 ohm balun arms, 0.45 nH series arms, 0.45 nH feed):
+       9.33 dBm, 16.8 % and 4.3 degrees at tt, 2.7 to 8.4 degrees over the eight mismatch
+       samples. ss_hot still misses (7.63 dBm, 14.1 %, 10.8 degrees). Moving the trade is
+       open.
+     - ``make feed-sweep`` (``doc/feed_sweep.csv``), ``signoff run`` at every corner,
+       ``signoff/pending``
+     - yes (ss_hot open)
+   * - The injection pair burns the efficiency: its gate peaks about 56 degrees before the
+       drain minimum, so it conducts through the whole falling edge.
+     - major
+     - Not yet fixed. ``pout`` prints the drain voltage at the injection switch's turn-on
+       (0.9999 of the drain peak at tt).
+     - ``pout`` (``turnon_share``, ``injection_duty``); a breakdown by device is not yet a bench
+       figure
+     - no
+   * - The slow hot corner loses current, not threshold, and no single lever of bias,
+       driver, feed, balun, arms or widths closed ss_hot.
+     - major
+     - Not yet fixed. The cross pair's loop gain is 1.33 at ss_hot against 1.98 at tt.
+     - ``loopgain`` and ``pout`` at every corner
+     - yes (rows open)
+   * - The degeneration was judged with the feed fixed, which measured the mistuning that
+       rsil causes.
+     - major
+     - The sweep re-centres the feed at each rsil for equal AM/PM at tt, and output and PAE
+       fall as rsil grows. The thesis's form, with the gates' DC level following the
+       envelope, is not yet tried.
+     - ``make rsil-sweep`` (``doc/rsil_sweep.csv``)
+     - yes (the thesis's form not tried)
+   * - Wiring resistance of the drawn quad: about 1.2 ohm from each rsil head to its units,
+       1.4 ohm of ``vss`` between the rsil low heads, 1.2 to 1.3 ohm from each drain to its
+       port and 2.3 ohm between the arrays.
+     - major
+     - Drain, gate, source and ``vss`` paths widened and the arrays joined on TopMetal2. The
+       resistance extraction still costs more than 0.2 dB (``doc/rc_check.csv``), and the row
+       stays open with its attempts in ``doc/attempts/``.
+     - ``make rc-check``
+     - yes (open)
+   * - The dp riser crossed seven n source buses and the dn riser eight.
+     - minor
+     - Both risers span each array from ring to ring. dp-xsn and dn-xsp are 2.03 and 2.14 fF,
+       and every other side-against-side pair agrees within 0.2 fF.
+     - The extracted netlist's couplings
+     - yes
+   * - The model's "f_L" is not the lock range, and its EVM came from the best of ten OFDM
+       seeds at ss_cold.
+     - minor
+     - The model's Adler figures are named as referred to the gate (``adler_bw_gate``,
+       ``adler_centre_gate``), and ``slope_range`` gives the inverse slope that ``detune``
+       measures. The EVM is the worst of seeds 1 to 5.
+     - ``tests/test_model.py`` (a known 42 degree offset), the ``model`` bench
+     - yes
+   * - The cross-gate bias network sets the EVM: after each 0.1 V envelope step the output
+       phase recovers with about 3 ns.
+     - major
+     - Not yet fixed.
+     - The model's envelope term at every corner, the ``bias_settling`` row
+     - yes (row open)
+   * - Flipping the sign of ``ampm_error`` or taking its minimum, taking the minimum in
+       ``step_error``, or doubling the memory term passed every test.
+     - major
+     - Known-answer tests for each, checked against each mutation.
+     - ``tests/test_model.py``
+     - yes
+
+Review of the architecture revised from the drawn stage
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 20 8
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - The thesis's form of the degeneration needs the cross-coupled gates above the 1.08 V
+       rail at a 0.9 V envelope.
+     - blocker
+     - Not built. A trial with a testbench-side gate supply is not yet run.
+     - A recorded trial
+     - no
+   * - A bias that holds the cross pair's current at ss_hot has no headroom.
+     - major
+     - Not yet tried: a wider pair biased lower at tt.
+     - A lever table at tt, ss_hot and ss_cold
+     - no
+   * - The retune alone cannot meet the rows met before at every corner.
+     - major
+     - The load is retuned for tt, and every row that misses at another corner is listed
+       in ``signoff/pending`` with its figure.
+     - ``signoff run`` at every corner, ``signoff/pending``
+     - yes
+   * - The free-running window conflicts with flat AM/PM.
+     - major
+     - The ``free_running`` row stays listed with that reason. No trim is built.
+     - The row's reason in ``signoff/pending``
+     - yes
+   * - The worst recorded case is a crossing, not a corner.
+     - major
+     - The crossings are rerun on the retuned stage and listed.
+     - ``make crossings`` (``doc/crossings.csv``)
+     - yes (open)

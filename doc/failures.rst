@@ -391,3 +391,25 @@ the 500 ohm resistors and ``vbx`` with about 3 ns. At 0.1 V that tail is a large
 small output. Every level is now held 14 ns. The change at 0.1 V is 0.32 % at ss_cold
 (``signoff sim``, commit 1def639), where the EVM moves by 0.01 dB and the agreement figure not
 at all, and ngspice takes about 4 % longer.
+
+Injection gates below 0 V on the faithful quad
+----------------------------------------------
+
+The folded quad keeps each finger's own gate resistance, which is lower than that of the
+four-finger units of the merged netlist, so the injection gates swing more. With ``vbq``
+from 300 uA the swing at ff_cold rose to 0.86 V and the gate low point fell to -0.04 V
+(``signoff sim`` of ``driver``, commit 76ac76c). A smaller step-up capacitor raised the
+swing, and a larger one lowered it only slowly (-0.02 V at 263 fF). ``vbq`` now comes from
+400 uA in the injection unit, which raises it by about 55 mV, holds the low point at 0.08 V
+at ff_cold and at tt gives 9.33 dBm, 16.8 % and 4.3 degrees against 9.24 dBm, 16.9 % and
+5.3 degrees before (commit 6174ef9).
+
+Phase ringing at 0.1 V in the model's runs
+------------------------------------------
+
+On the retuned stage the model refused the 8.3 GHz run at ss_cold (``signoff sim`` of the
+``model`` bench, commit 6174ef9). At 0.1 V the phase moved by 0.335 degree from the first to
+the second third of its 14 ns hold and by 0.016 degree in the last, and moves of opposite
+sign are taken as a ring whose larger swing a longer run could still show. The 0.1 V level
+is now held 21 ns, which reads the first third later in the tail, and the model takes the
+run at ss_cold with -33.5 dB of EVM and 0.08 degree of agreement.
