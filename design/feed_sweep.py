@@ -8,7 +8,7 @@ import sys
 from runs import ROOT, RunError, figures, sim, variant
 
 CORNERS = ["tt", "ss_hot"]
-FEEDS = [float(value) for value in sys.argv[1:]] or [0.46, 0.49, 0.52, 0.55, 0.58]
+FEEDS = [float(value) for value in sys.argv[1:]] or [0.40, 0.43, 0.45, 0.47, 0.49, 0.52]
 FEED = r"^(xfeed{side} d{side} env coil) l=\S+"
 
 lines = ["Feed (nH),Corner,AM/PM spread (deg),Pout (dBm),PAE (%),Free-running (GHz),Loop gain"]

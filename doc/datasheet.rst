@@ -6,12 +6,13 @@ EVM budget
 
 swale is the power amplifier of a polar transmitter at 8.4 GHz on IHP SG13G2. Its EVM budget
 comes from the stage's Python model (``swale.model``) at each corner, built from
-transistor runs of the whole stage with the extracted quad at that corner. A seeded 20 MHz
-64-QAM OFDM record (64-point FFT, 52 used subcarriers, cyclic prefix of 16, 40 symbols) is
-clipped 8 dB above its rms level, scaled so that the clip needs the 0.9 V envelope, and
-carried through the correction table and the model. The EVM is taken over the 48 data
-subcarriers after one complex gain is removed, against the clipped record that your
-front end sends. Each term is the EVM with that residual alone.
+transistor runs of the whole stage with the extracted quad at that corner. Five seeded 20 MHz
+64-QAM OFDM records (64-point FFT, 52 used subcarriers, cyclic prefix of 16, 40 symbols, seeds
+1 to 5) are clipped 8 dB above their rms level, scaled so that the clip needs the 0.9 V
+envelope, and carried through the correction table and the model. The EVM is taken over the 48
+data subcarriers after one complex gain is removed, against the clipped record that your
+front end sends, and the worst of the five records is reported. Each term is the EVM of that
+worst record with that residual alone.
 
 .. list-table:: EVM budget (dB), model bench of the signoff run named under Results
    :header-rows: 1
@@ -269,14 +270,18 @@ The model is built as follows at each corner:
 #. The OFDM record is carried through the table and the model, with Adler's equation
    integrated for the phase dynamics.
 
-The gate voltage leads the injected current by about 36 degrees at tt, because part of the
-injection is the capacitive current of the injection devices and the neutralisation. Solved
-on the gate voltage, Adler's equation therefore takes that lead into f_free and f_L. The
-fitted f_free sits well below the free-running frequency that ``osc`` measures and the
-fitted f_L above the lock range of ``detune``. Their product with the cosine of the angle,
-which sets the locking dynamics, is the same either way. At 0 V, where the drains have no
-supply, the angles reach 111 to 121 degrees and the equation has no solution, so that level
-keeps the mean angle as an offset and the f_L that gives the measured slope.
+Adler's equation is fitted without an offset on the locking angle read against the gate
+voltage, so its figures are referred to the gate. The gate-referred Adler bandwidth
+(``adler_bw_gate``) and centre frequency (``adler_centre_gate``) are not the lock range and
+the free-running frequency. The angle at the gate differs from the angle between injection
+and tank by a fixed offset of about 40 degrees, because part of the injection is the
+capacitive current of the injection devices and the neutralisation, and two runs cannot fit
+that offset as well. Both fits give nearly the same locking angle at 8.4 GHz and the same
+slope of the angle against input frequency. The slope range (``slope_range``) is the inverse
+of that slope, f_L cos(angle - offset). It sets the locking dynamics and is the figure that
+the ``detune`` bench measures. At 0 V, where the drains have no supply, the angles pass 90
+degrees and the equation has no solution, so that level keeps the mean angle as an offset and
+the f_L that gives the measured slope.
 
 .. list-table:: Adler's parameters referred to the gate voltage, and the model's checks
    :header-rows: 1
