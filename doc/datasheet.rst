@@ -14,7 +14,7 @@ data subcarriers after one complex gain is removed, against the clipped record t
 front end sends, and the worst of the five records is reported. Each term is the EVM of that
 worst record with that residual alone.
 
-.. list-table:: EVM budget (dB), model bench of the signoff run named under Results
+.. list-table:: EVM budget (dB), worst of five OFDM records, model bench of the CI run named under Results
    :header-rows: 1
 
    * - Term
@@ -23,37 +23,37 @@ worst record with that residual alone.
      - tt
    * - Total
      - every residual at once
-     - -33.2
-     - -41.3
+     - -33.5
+     - -41.7
    * - Envelope
      - the output's lag and the bias tail after an envelope change
-     - -33.2
-     - -41.5
+     - -33.5
+     - -42.0
    * - Locking dynamics
      - the oscillator's lag behind the input phase (Adler's equation)
-     - -54.9
-     - -56.4
+     - -55.6
+     - -57.4
    * - AM/PM
      - phase left by the 64-entry table
-     - -76.0
-     - -74.7
+     - -77.5
+     - -77.7
    * - AM/AM
      - amplitude left by the 64-entry table
-     - -77.7
+     - -79.3
      - -75.1
    * - Floor
      - samples below the output at 0 V envelope (feedthrough)
-     - -73.7
-     - -66.0
+     - -73.1
+     - -63.5
 
 The envelope term sets the EVM at every corner. After an envelope change the cross-coupled
 gates' bias returns through their 500 ohm resistors and ``vbx`` with a time constant of 2 to
 3 ns, and the output phase follows it. A static table cannot remove this memory. It is
 largest at ss_cold. The clipping itself, which the budget leaves to your front end, gives
--47.6 dB against the ideal constellation.
+-47.6 dB against the ideal constellation for the record of seed 1.
 
-With the clip at 0.9 V, 65 % of the samples and 30 % of the energy need less than 0.4 V at
-tt, and 71 % and 36 % at ss_cold. The model's block runs therefore cover the envelope down
+With the clip at 0.9 V, 66 % of the samples and 29 % of the energy of the worst record need
+less than 0.4 V at tt, and 71 % and 35 % at ss_cold. The model's block runs therefore cover the envelope down
 to 0 V.
 
 .. list-table:: EVM and budget terms by corner (dB)
@@ -65,47 +65,48 @@ to 0 V.
      - ss_cold
      - ff_cold
    * - Total (``evm`` row, at most -25)
-     - -41.3
-     - -38.6
-     - -33.2
-     - -44.6
+     - -41.7
+     - -38.7
+     - -33.5
+     - -45.1
    * - Envelope
-     - -41.5
-     - -38.6
-     - -33.2
-     - -44.9
+     - -42.0
+     - -38.8
+     - -33.5
+     - -45.5
    * - Locking dynamics
-     - -56.4
-     - -55.9
-     - -54.9
      - -57.4
+     - -56.7
+     - -55.6
+     - -59.0
    * - AM/PM
-     - -74.7
-     - -74.1
-     - -76.0
-     - -74.8
+     - -77.7
+     - -74.6
+     - -77.5
+     - -77.1
    * - AM/AM
      - -75.1
-     - -76.9
-     - -77.7
-     - -76.3
+     - -75.3
+     - -79.3
+     - -75.8
    * - Floor
-     - -66.0
-     - -63.8
-     - -73.7
-     - -69.1
+     - -63.5
+     - -62.0
+     - -73.1
+     - -66.3
 
-With every hold of the block runs doubled (``make model-checks`` on commit e970730, extracted
-quad, ``doc/model_checks.csv``), the EVM is 0.4 to 0.9 dB worse (-32.3 dB at ss_cold), because
-the bias tail has a slower part than the 14 ns holds see. The figures above are those of the
-holds that CI runs.
+The five records differ by about 0.8 dB, and seed 4 or 5 is the worst at every corner. With
+every hold of the block runs doubled, the EVM of the stage before the retune was 0.4 to 0.9 dB
+worse (``make model-checks`` on commit e970730, merged extracted quad, ``doc/model_checks.csv``),
+because the bias tail has a slower part than the 14 ns holds see. That run has not been repeated
+on this stage. The figures above are those of the holds that CI runs.
 
 Results
 -------
 
 The figures come from ``signoff run signoff/swale.toml`` in ``.ci/run`` on a clean clone of
-commit ed1a836, with an empty HOME. The quad is the extracted layout in every row, and the
-bias, driver and load are schematics with estimated wire loads. The input is 0 dBm at
+commit 33e087d, with an empty HOME. The quad is the folded extracted layout in every row, and
+the bias, driver and load are schematics with estimated wire loads. The input is 0 dBm at
 8.4 GHz and the envelope 0.9 V unless a row says otherwise.
 
 .. list-table:: Rows of the specification by corner
@@ -119,52 +120,52 @@ bias, driver and load are schematics with estimated wire loads. The input is 0 d
      - ff_cold
    * - Output power (dBm)
      - at least 8
-     - 8.77
-     - 7.14
-     - 9.10
-     - 9.72
+     - 9.33
+     - 7.63
+     - 9.65
+     - 10.28
    * - Output after power-up from zero rails (dBm)
      - at least 8
-     - 8.61
-     - 6.70
-     - 8.92
-     - 9.69
+     - 9.18
+     - 7.26
+     - 9.49
+     - 10.26
    * - PAE (%)
      - at least 15
-     - 15.7
-     - 13.1
-     - 19.4
      - 16.8
+     - 14.1
+     - 20.6
+     - 17.9
    * - Largest quad terminal pair (V)
      - at most 3.3
-     - 1.63
-     - 1.64
-     - 1.63
-     - 1.72
+     - 1.82
+     - 1.79
+     - 1.80
+     - 1.74
    * - DC power (mW)
      - at most 55 at tt
-     - 41.6
-     -
-     -
-     -
-   * - Phase drift at 8.2 and 8.6 GHz (degrees)
+     - 45.1
+     - 
+     - 
+     - 
+   * - Largest phase drift at 8.2 and 8.6 GHz (degrees)
      - at most 1
-     - 0.46, 0.10
-     - 0.45, 0.27
-     - 1.01, 0.95
-     - 0.17, 0.09
+     - 0.03
+     - 0.04
+     - 0.17
+     - 0.05
    * - AM/PM, 0.4 to 0.9 V (degrees)
      - at most 10
-     - 6.2
-     - 12.9
-     - 9.8
-     - 3.5
+     - 4.30
+     - 10.75
+     - 7.39
+     - 2.76
    * - AM/PM, eight mismatch samples (degrees)
      - at most 10
-     - 4.7 to 9.7
-     -
-     -
-     -
+     - 2.73 to 8.42
+     - 
+     - 
+     - 
    * - Bias reference current after a rail ramp (uA)
      - at least 10
      - 55.3
@@ -173,26 +174,34 @@ bias, driver and load are schematics with estimated wire loads. The input is 0 d
      - 66.1
    * - Output with no input (dBm)
      - at least 0
-     - 6.4
-     - none settled in 30 ns
-     - 7.4
-     - 8.0
+     - 8.25
+     - 5.13
+     - 8.75
+     - 9.37
    * - EVM after the table (dB, model)
      - at most -25
-     - -41.3
-     - -38.6
-     - -33.2
-     - -44.6
+     - -41.7
+     - -38.7
+     - -33.5
+     - -45.1
    * - Model AM/PM against the transistors (degrees)
      - at most 2
-     - 0.12
-     - 0.14
-     - 0.06
-     - 0.05
+     - 0.10
+     - 0.15
+     - 0.08
+     - 0.04
 
-Output power, PAE, AM/PM and self-oscillation are missed at ss_hot, and the phase drift at
-8.2 GHz at ss_cold. The run therefore ends ``SIGNOFF OPEN``, with every missed row listed in
-``signoff/pending``. Only ``SIGNOFF PASS`` is signed off.
+Output power, PAE and AM/PM are missed at ss_hot, and the output after power-up there. The run
+therefore ends ``SIGNOFF OPEN``, with every missed row listed in ``signoff/pending``. Only
+``SIGNOFF PASS`` is signed off.
+
+The rsil degeneration does not flatten AM/PM in this stage. The cross-coupled gates are
+AC-coupled and biased from a fixed ``vbx``, so the rsil drops only a few millivolts and sets no
+current that follows the envelope. With the feed re-centred at each value for the same AM/PM
+at tt (``make rsil-sweep``, ``doc/rsil_sweep.csv``), 0.62, 1.99 and 3.73 ohm give 9.33, 9.05
+and 8.73 dBm and 16.8, 15.7 and 14.6 % PAE at tt, so more degeneration only costs output and
+efficiency. The stage keeps 0.62 ohm, the least that the drawn resistor holds. AM/PM is set by
+the feed coil, which places the free-running frequency below the input (``doc/feed_sweep.csv``).
 
 Ports and operating conditions
 ------------------------------
@@ -291,48 +300,47 @@ the f_L that gives the measured slope.
      - ss_hot
      - ss_cold
      - ff_cold
-   * - f_L at 0.9 V and 0.4 V (GHz)
-     - 2.09, 3.32
-     - 1.91, 3.11
-     - 1.71, 2.34
-     - 2.28, 3.46
-   * - f_free at 0.9 V and 0.4 V (GHz)
-     - 6.69, 5.64
-     - 6.93, 5.85
-     - 7.13, 6.60
-     - 6.54, 5.60
+   * - Gate-referred Adler bandwidth at 0.9 V and 0.4 V (GHz)
+     - 2.43, 3.64
+     - 2.32, 3.38
+     - 2.04, 2.55
+     - 2.68, 3.99
+   * - Gate-referred centre frequency at 0.9 V and 0.4 V (GHz)
+     - 6.38, 5.40
+     - 6.53, 5.61
+     - 6.82, 6.44
+     - 6.20, 5.21
+   * - Slope range at 0.9 V and 0.4 V (GHz)
+     - 1.35, 2.06
+     - 1.37, 1.90
+     - 1.30, 1.63
+     - 1.53, 2.40
    * - Lock range from the slope at 0.9 V, ``detune`` (GHz)
-     - 1.20
-     - 1.21
+     - 1.34
+     - 1.37
      - not settled
-     - 1.30
+     - 1.52
    * - ``ampm_error_deg``, 0.4 to 0.9 V (degrees)
-     - 0.12
-     - 0.14
-     - 0.06
-     - 0.05
-   * - Largest error after a 45 degree input phase step (degrees)
-     - 1.98
-     - 1.83
-     - 2.12
-     - 1.50
-   * - Model AM/PM against an 8.4 GHz run from 0 to 0.4 V (degrees)
-     - 0.26
-     - 0.39
-     - 0.30
+     - 0.10
+     - 0.15
+     - 0.08
      - 0.04
+   * - Largest error after a 45 degree input phase step (degrees)
+     - 1.45
+     - 1.34
+     - 1.79
+     - 1.16
 
 The phase-step figure drives Adler's equation with the gate phase that the 8.4 GHz run
 measured after a 45 degree step of the input, and compares the locking angle with the run's,
-every eighth of a cycle for 2 ns. The last row comes from ``make model-checks``, which runs
-the 8.4 GHz run down to 0 V, because the table and the model share the predicted curve there
-and CI checks it only from 0.4 V up.
+every eighth of a cycle for 2 ns. ``make model-checks`` runs the 8.4 GHz run down to 0 V,
+because the table and the model share the predicted curve there and CI checks it only from
+0.4 V up. It has not been rerun on this stage.
 
-The ``model`` bench took 285 to 287 CPU seconds of ngspice a corner in that CI run, with every
-bench of both configurations sharing the 8 cores, which is over the 4 core-minute budget of the
-plan. In CI of commit 2c8a0c4, with the same figures, it took 301 to 309 s. With ``signoff sim``
-at ss_cold, beside one other model run, it took 162 s.
-The Python part takes about 10 s.
+The ``model`` bench took 442 to 463 CPU seconds of ngspice a corner in that CI run, with every
+bench of both configurations sharing the 8 cores, which is over the 4 core-minute budget. With
+``signoff sim`` at ss_cold, beside one other run, it took 225 s. The Python part takes about
+6 s, 2.4 s of it for the five OFDM records.
 
 The model refuses an envelope outside the range its runs measured, and a record that is
 missing, cut short, garbled or not settled.
@@ -360,7 +368,8 @@ points the transistors.
 
 .. figure:: swale_quad.png
 
-   Layout of the quad, 85.6 um by 336 um, made by ``layout/swale_quad_png.py``.
+   Layout of the quad, 85.6 um by 331.6 um as the layout script prints it, made by
+   ``layout/swale_quad_png.py``.
 
 Limits not met
 --------------
@@ -368,11 +377,12 @@ Limits not met
 ``signoff/pending`` lists every open row with its reason. The rows that bear on using the IP
 are these:
 
-* Output power, PAE, AM/PM and self-oscillation at ss_hot, where the hv devices are slow and
-  the driver's gate swing falls to 0.65 V.
-* Phase drift at 8.2 GHz at ss_cold, 1.007 degrees against 1.
-* The design budgets of loop gain (out of reach at 1.01 to 1.68 against 2), free-running
-  frequency, bias settling (5.7 to 8.5 ns against 5 ns), injection turn-on, and the lock range
-  and detuning term at ss_cold and ss_hot.
-* Settled readings at ss_cold, and the model's EVM, which moves by up to 0.9 dB with every
-  hold doubled.
+* Output power, PAE and AM/PM at ss_hot, where the cross pair's current and loop gain fall
+  (1.33 against 1.98 at tt), and the fast, hot, low-supply crossing (7.92 dBm, 12.6 %).
+* The design budgets of loop gain (out of reach, 1.33 to 2.61 against 2), free-running
+  frequency, bias settling (5.6 to 8.1 ns against 5 ns), injection turn-on, and the lock range
+  and detuning term at ss_cold, where the ``detune`` bench does not settle.
+* The wiring resistance of the drawn quad, which costs 0.52 dB and 1.77 points of PAE in a
+  resistance extraction that CI does not run (``doc/rc_check.csv``).
+* Settled readings at ss_cold and ss_hot, where doubling every ``ampm`` hold moves a phase by
+  up to 0.56 degree.

@@ -39,7 +39,7 @@ def pae_per_level(path, frequency, levels):
 def save(figure, name):
     """Lay out, label with its source and write a plot into doc/."""
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.text(0.01, 0.005, f"Made by doc/datasheet_plots.py from the model bench records in {source}, extracted quad",
+    figure.text(0.01, 0.005, f"doc/datasheet_plots.py, model bench in {source}, extracted quad",
                 fontsize=6, color="0.4")
     figure.savefig(ROOT / "doc" / name, dpi=110)
 

@@ -274,9 +274,9 @@ Review of the revised architecture
        prediction, which the ``model_agreement`` row compares with a separate 8.4 GHz run.
      - ``model`` bench at every corner, ``tests/test_model.py`` (f_free of 8.45 GHz and f_L
        of 500 MHz given back, -5.74 degrees predicted at 8.4 GHz), the balun capacitor
-       fault, which moves ``ampm_error_deg`` to 2.67 degrees at ss_cold and 2.25 at ff_cold
-       and is caught, and the step-up capacitor fault, which moves it to 4.64 degrees at tt
-       (refused at ss_cold and ff_cold, so not counted as caught)
+       fault, which moves ``ampm_error_deg`` to 2.32 degrees at ff_cold, and the step-up
+       capacitor fault, which moves it to 5.13 degrees at tt (both refused at ss_cold as not
+       settled, so not counted as caught; CI of commit 33e087d)
      - yes
 
 Review of the drawn and modelled stage

@@ -192,7 +192,7 @@ asin((f_in - f_free) / f_L), stays constant when the detuning grows in step with
 range, which rises about 2.25 times towards 0.4 V. The stage is therefore tuned with its
 free-running frequency below the input. On the extracted quad at tt, moving it from 8.28
 to 8.09 GHz took AM/PM from 18.0 to 10.0 degrees and the output from 8.55 to 8.21 dBm.
-The free-running window of the plan (8.4 GHz +- 150 MHz) and flat AM/PM exclude each
+The free-running window of the architecture (8.4 GHz +- 150 MHz) and flat AM/PM exclude each
 other here, so the window stays open.
 
 Wiring on the drains
@@ -204,7 +204,9 @@ oscillator's small-signal crossing fell from 8.58 to 7.78 GHz. The drains now ru
 upper metal in spines that share no channel with the other side or the sources, and the
 arrays are drawn in tiers that map onto themselves under a half turn with p and n
 swapped. Each drain carries 122 fF of wiring, of which about 60 fF is the devices' own
-strips and the capacitors' bottom plates, and the two sides agree within 0.4 fF.
+strips and the capacitors' bottom plates, and the two sides agree within 0.4 fF. The wiring was widened later to cut its
+resistance (``doc/attempts/rc_wiring_2.rst``), which put each drain at 169 fF, the two sides
+within 0.1 fF.
 
 Extracted quad too slow to simulate
 -----------------------------------
@@ -336,13 +338,16 @@ Degeneration that steepens AM/PM
 --------------------------------
 
 The rsil in the cross-coupled sources was meant to hold the free-running frequency still
-over the envelope. On the final stage with the extracted quad (``make rsil-sweep``,
-``doc/rsil_sweep.csv``) it does the opposite: 0.62, 1.99 and 3.98 ohm give 6.2, 8.2 and 10.6
-degrees of AM/PM at tt and 12.9, 15.7 and 18.8 degrees at ss_hot, and each step costs about
-0.2 dB of output and 0.4 points of PAE. The degeneration lowers the pair's gm, which narrows
-the margin over the tank loss and lets the pair's capacitance, not its current, set the
-free-running frequency at low envelope. The rsil stays, at 0.62 ohm, the least that the
-drawn resistor holds (its two heads are 0.45 ohm of it).
+over the envelope. The first sweep changed rsil with the feed fixed, and read 6.2, 8.2 and
+10.6 degrees of AM/PM at tt for 0.62, 1.99 and 3.98 ohm on the merged quad. That measured the
+mistuning that rsil causes, because more rsil lowered the free-running frequency (8.00, 8.03
+and 8.08 GHz). ``make rsil-sweep`` now re-centres the feed at each value for the AM/PM of the
+design at tt. On the folded quad (``doc/rsil_sweep.csv``) 0.62, 1.99 and 3.73 ohm then reach
+4.2 to 4.3 degrees at tt with 9.33, 9.05 and 8.73 dBm and 16.8, 15.7 and 14.6 % PAE, and
+10.8 to 11.4 degrees at ss_hot. With the gates AC-coupled to a fixed ``vbx`` the rsil drops a
+few millivolts and sets no current that follows the envelope, so it only costs output and
+efficiency. The rsil stays at 0.62 ohm, the least that the drawn resistor holds (its two heads
+are 0.45 ohm of it).
 
 Adler's equation at zero envelope
 ---------------------------------
