@@ -43,7 +43,7 @@ does all of this from a bare machine, with the system packages it needs.
 
 ## Results
 
-Every figure below comes from the CI run of commit 33e087d (`.ci/run` on a clean clone with an
+The figures of the table below come from the CI run of commit 33e087d (`.ci/run` on a clean clone with an
 empty HOME, `build/signoff/swale/spec/table.md`), with the folded extracted quad in every row.
 The bias, driver and load are schematics with estimated wire loads, which is why signoff calls
 its rows "on the schematic". The input is 0 dBm available at 8.4 GHz and the envelope 0.9 V
