@@ -53,6 +53,7 @@ def measure(name, width, length, feed, corners):
                 found[corner] |= {f"{bench}.{key}": value for key, value in figures(folder / bench / corner).items()}
             except RunError as error:
                 print(f"{name} at {feed:.3f} nH, {corner}: {bench} gave no figures ({error})", flush=True)
+                missing.append(f"{bench} of {name} at {feed:.3f} nH, {corner}")
     return found
 
 
@@ -74,7 +75,7 @@ load = (ROOT / "circuit" / "swale_load.spice").read_text()
 design_feed = float(re.search(r"^xfeedp dp env coil l=(\S+)n", load, re.M).group(1))
 print(f"design feed {design_feed:g} nH", flush=True)
 
-results = {}
+results, missing = {}, []
 target = None
 for name, width, length in POINTS:
     ohm = resistance(width, length)
@@ -99,16 +100,18 @@ for name, width, length in POINTS:
         feed = round(feed + (STEP if spread > target else -STEP), 3)
     centred = crossing(runs, target) if target is not None else None
     if centred is None:
-        print(f"{name}: the feed did not reach the target AM/PM; left out", flush=True)
+        print(f"{name}: the feed did not reach the target AM/PM", flush=True)
+        missing.append(f"{name} not re-centred")
+        results[name] = (ohm, None, {corner: {} for corner in CORNERS})
         continue
 
     # Measure every corner at the re-centred feed, reusing a run that landed on it
     centred = round(centred, 3)
     print(f"{name}: re-centred feed {centred:.3f} nH", flush=True)
     found = {TUNING: runs[centred]} if centred in runs else {}
-    missing = [corner for corner in CORNERS if corner not in found]
-    if missing:
-        found |= measure(name, width, length, centred, missing)
+    left = [corner for corner in CORNERS if corner not in found]
+    if left:
+        found |= measure(name, width, length, centred, left)
     results[name] = (ohm, centred, found)
 
 # Write the table
@@ -121,7 +124,8 @@ for name, (ohm, centred, found) in results.items():
     for corner in CORNERS:
         values = found[corner]
         cell = lambda key, form: format(values[key], form) if key in values else "none"  # noqa: E731
-        lines.append(f"{name},{ohm:.2f},{centred:.3f},{corner},{cell(SPREAD, '.2f')},{cell('pout.pout_dbm', '.2f')},"
+        feed = "none" if centred is None else f"{centred:.3f}"
+        lines.append(f"{name},{ohm:.2f},{feed},{corner},{cell(SPREAD, '.2f')},{cell('pout.pout_dbm', '.2f')},"
                      f"{cell('pout.pae_pct', '.1f')},{cell('osc.fosc_ghz', '.3f')}")
 (ROOT / "doc" / "rsil_sweep.csv").write_text("\n".join(lines) + "\n")
 print("\n".join(lines))
@@ -136,10 +140,14 @@ for corner, marker in zip(CORNERS, "os"):
         axis.plot(ohms, [found[corner].get(key, float("nan")) for _, _, found in results.values()],
                   marker=marker, label=corner)
         axis.set_ylabel(label)
-axes[3].plot(ohms, [centred for _, centred, _ in results.values()], marker="o", color="k")
+axes[3].plot(ohms, [float("nan") if centred is None else centred for _, centred, _ in results.values()], marker="o", color="k")
 axes[3].set_ylabel(f"Feed for equal AM/PM at {TUNING} (nH)")
 for axis in axes:
     axis.set_xlabel("rsil (ohm)")
     axis.grid(True)
 axes[0].legend()
 figure.savefig(ROOT / "doc" / "rsil_sweep.png", dpi=80)
+
+# Fail the run when a point or a bench gave no figures, which the table records as none
+if missing:
+    raise RunError(f"no figures from {'; '.join(missing)}")

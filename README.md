@@ -150,7 +150,7 @@ wiring was widened once, from 0.96 dB and 4.4 points, and the two attempts are i
 | `make fold-check` (`doc/fold_check.csv`) | The folded quad against signoff's own finger-by-finger extraction at tt | equal to every printed digit in `pout`, `osc`, `loopgain` and `ampm` |
 | `make rc-check` (`doc/rc_check.csv`) | `pout` at tt on the fingers with a resistance extraction | 0.52 dB and 1.77 points below capacitance only, against 0.2 dB and 1 point (open) |
 | `make feed-sweep` (`doc/feed_sweep.csv`) | AM/PM, output and PAE against the feed coil at tt and ss_hot | the table above |
-| `make rsil-sweep` (`doc/rsil_sweep.csv`, `doc/rsil_sweep.png`) | The same, against rsil, with the feed re-centred at each value | the table above |
+| `make rsil-sweep` (`doc/rsil_sweep.csv`, `doc/rsil_sweep.png`) | The same, against rsil, with the feed re-centred at each value | the table above; with 3.73 ohm the `osc` run at ss_hot was still growing at 30 ns, so its free-running frequency reads none and the run ends with an error |
 | `make mismatch-hot`, 8 samples at ss_hot | AM/PM with mismatch | not rerun on this stage |
 | `make kick` (`doc/kick.csv`) | The CI kick and one a hundred times larger | the same output and frequency at every corner, ss_hot included (5.13 dBm at 8.10 GHz) |
 | `make crossings` (`doc/crossings.csv`) | Each block's shortest bench at the four crossings | every block works; the fast, hot, low-supply crossing gives 7.92 dBm and 12.6 % PAE (open), and the other three meet output power and PAE |
