@@ -250,6 +250,8 @@ locks it to the input.
      - -40 to 85 C
    * - Process
      - the kit's tt, ss and ff corners with their resistor and capacitor corners
+   * - Start-up
+     - apply the carrier and envelope no sooner than 250 ns after ``vdd`` reaches its level
 
 Correction table and model
 --------------------------
