@@ -18,7 +18,7 @@ renv envsrc env 1
 
 * Stage, block by block
 xbias vdd vbn vbq vbx 0 swale_bias
-xdriver inp inn gp gn vbn vbq vdrv 0 swale_driver
+xdriver inp inn gp gn vbn vbq env vdrv 0 swale_driver
 xquad dp dn gp gn vbx env 0 swale_quad
 xload dp dn env out 0 swale_load
 rout out 0 50

@@ -9,7 +9,7 @@ rsrcn inn 0 50
 rout out 0 50
 
 xbiasoff vdd vbnoff vbqoff vbxoff 0 swale_bias
-xdriveroff inpoff innoff gpoff gnoff vbnoff vbqoff vdd 0 swale_driver
+xdriveroff inpoff innoff gpoff gnoff vbnoff vbqoff env vdd 0 swale_driver
 xquadoff dpoff dnoff gpoff gnoff 0 env 0 swale_quad
 xloadoff dpoff dnoff env outoff 0 swale_load
 rsrcpoff inpoff 0 50

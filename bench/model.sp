@@ -14,11 +14,11 @@ bsrcn srcn 0 v = -{vleg}*sin(2*pi*{fin}*time + pi/180*{dphi}*min(max((time-{lead
 rsrcn srcn inn 50
 
 * Envelope held at 0.9 V through the lead and the first plateau, then stepped down
-* Every level is held 14 ns. At 0.1 V a 10 ns hold left the output amplitude moving by 0.97 % over
-* the last 20 cycles at ss_cold, against the fit's 1 % bound, and a 14 ns hold left the phase
-* ringing by 0.3 degree through its first third there, so that level is held 21 ns.
+* Every level is held 14 ns. After each step the cross-coupled gates return through vbx with about
+* 3 ns, and the bias then creeps the other way for tens of ns, slowest at 0.1 V. By the last third
+* of 14 ns the gates have settled, and the creep has not yet turned the phase back.
 .param t1={lead+first} t2={t1+hold} t3={t2+hold} t4={t3+hold} t5={t4+hold} t6={t5+hold}
-.param t7={t6+hold} t8={t7+hold} t9={t8+1.5*hold} t10={t9+hold}
+.param t7={t6+hold} t8={t7+hold} t9={t8+hold} t10={t9+hold}
 venv envsrc 0 pwl(0 0.9 {t1} 0.9 {t1+edge} 0.8 {t2} 0.8 {t2+edge} 0.7 {t3} 0.7 {t3+edge} 0.6 {t4} 0.6
 + {t4+edge} 0.5 {t5} 0.5 {t5+edge} 0.4 {t6} 0.4 {t6+edge} 0.3 {t7} 0.3 {t7+edge} 0.2 {t8} 0.2
 + {t8+edge} 0.1 {t9} 0.1 {t9+edge} 0 {t10} 0)

@@ -11,7 +11,11 @@ vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vbias vdd vddbias dc 0
 
 xbias vddbias vbn vbq vbx 0 swale_bias
-xdriver inp inn gp gn vbn vbq vdd 0 swale_driver
+xdriver inp inn gp gn vbn vbq env vdd 0 swale_driver
+
+* Envelope held at 0 V, where it pulls the gate bias hardest
+venv envsrc 0 dc 0
+renv envsrc env 1
 
 * Input legs terminated, no drive
 rsrcp inp 0 50

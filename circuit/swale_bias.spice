@@ -8,7 +8,7 @@ xloop2a pg ng ns vss sg13_lv_nmos w=2u l=0.13u ng=1
 xloop2b pg ng ns vss sg13_lv_nmos w=2u l=0.13u ng=1
 xloop2c pg ng ns vss sg13_lv_nmos w=2u l=0.13u ng=1
 xloop2d pg ng ns vss sg13_lv_nmos w=2u l=0.13u ng=1
-xrloop ns vss vss rppd w=1u l=9.4u $ 2.45 kohm, sets 50 uA in the unit at tt
+xrloop ns vss vss rppd w=1u l=9.64u $ 2.51 kohm, sets about 50 uA in the unit at tt
 xtop1 ng pg vdd vdd sg13_lv_pmos w=80u l=1u ng=16 $ wide, so every copy keeps its current with 0.12 V across it at the 1.08 V rail
 xtop2 pg pg vdd vdd sg13_lv_pmos w=80u l=1u ng=16
 
@@ -28,11 +28,13 @@ xkick pg su vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 xcopyn vbn pg vdd vdd sg13_lv_pmos w=80u l=1u ng=16 m=4 $ 200 uA, so vbn is four times stiffer
 xunit vbn vbn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=4
 
-* Injection-gate bias, 400 uA into one injection unit
+* Injection-gate bias, 400 uA into each of two injection units
 * It sits about 0.3 V over threshold, so the driver can swing the injection gates by 0.85 V
 * at ff_cold without taking them below 0 V.
-xcopyq vbq pg vdd vdd sg13_lv_pmos w=80u l=1u ng=16 m=8 $ 400 uA
-xrepq vbq vbq vss vss sg13_hv_nmos w=10u l=0.45u ng=4 $ the injection unit itself, so vbq tracks the hv threshold
+* The driver's gate centre tap draws up to 0.2 mA from vbq towards a low envelope, so the
+* replica runs at twice the current of one unit to hold vbq within a few mV of its idle value.
+xcopyq vbq pg vdd vdd sg13_lv_pmos w=80u l=1u ng=16 m=16 $ 800 uA
+xrepq vbq vbq vss vss sg13_hv_nmos w=10u l=0.45u ng=4 m=2 $ the injection unit itself, so vbq tracks the hv threshold
 
 * Cross-coupled gate bias, 250 uA a unit into four cross-coupled units
 * The replica is the pair's own unit, so the pair's idle current tracks it over the corners.

@@ -1,6 +1,6 @@
 * swale injection driver
 .include coil.spice
-.subckt swale_driver inp inn gp gn vbn vbq vdd vss
+.subckt swale_driver inp inn gp gn vbn vbq env vdd vss
 
 * Input match, leg p
 xcinp inp ngatep cap_cmim w=12.5u l=12.5u $ 235 fF series arm, a match that holds for the idle and the driven input
@@ -45,11 +45,15 @@ xrnb nmid vbn vss rppd w=1u l=1.3u $ 400 ohm, 1.0 ns with the 2.6 pF it charges
 xcnb nmid vss cap_cmim w=18u l=18u $ 490 fF
 
 * Gate centre tap
-* The gates sit at vbq, about 0.25 V over the hv threshold, so that the driver's swing keeps
+* The gates sit near vbq, about 0.25 V over the hv threshold, so that the driver's swing keeps
 * their low point above 0 V.
+* The centre tap also follows about a sixth of the envelope. The injection gates load this tuned node
+* through their gate-drain capacitance, which grows as the envelope falls, and the gate phase
+* would lag with it. The lower bias at a low envelope takes that capacitance back out.
 * The trap shorts the common-mode second harmonic of the hv gates, which otherwise deepens
 * the gate low point. It carries no odd-mode signal, so it adds no resonance to the gate drive.
-xrgtb vbq gatemid vss rppd w=4u l=1.3u $ 100 ohm, small because vbq has to recharge the gates quickly once the drive starts
+xrgtb vbq gatemid vss rppd w=1u l=3.6u $ 1 kohm, about 2 ns with the gates; larger sags vbq at a low envelope
+xrenv env gatemid vss rppd w=1u l=17.90u $ 4.7 kohm, sets the share of the envelope on the gates
 xcgtm gatemid vss cap_cmim w=16u l=16u $ 384 fF, 16.8 GHz series trap with the gate coils in parallel
 
 * Wire loads and MIM bottom plates

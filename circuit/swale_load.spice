@@ -3,10 +3,8 @@
 .subckt swale_load dp dn env out vss
 
 * DC feed, centre-tapped to env
-* The feed puts the stage's free-running frequency a few hundred MHz below the input, where the
-* locking angle stays flat over the envelope because the detuning and the lock range grow together.
-xfeedp dp env coil l=0.45n $ tunes out the extracted quad with the 60 ohm balun, set on the whole stage for AM/PM against PAE
-xfeedn dn env coil l=0.45n $ mirror of xfeedp
+xfeedp dp env coil l=0.375n $ tunes out the extracted quad with the 60 ohm balun, free-running about 200 MHz below the input at tt
+xfeedn dn env coil l=0.375n $ mirror of xfeedp
 
 * Series arms
 xarmp dp ba coil l=0.45n $ keeps the balun capacitor off the drain at the harmonics; shorter to cut its loss in the output path

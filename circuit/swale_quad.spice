@@ -23,12 +23,16 @@ xccoupn xgn dp cap_cmim w=38.2u l=38.2u $ mirror of xccoupp
 xcneup gp dn cap_cmim w=10u l=10u $ 150 fF, sized at zero envelope, where the channel adds to the gate-drain capacitance
 xcneun gn dp cap_cmim w=10u l=10u $ mirror of xcneup
 
-* Gate bias from vbx
+* Gate bias from vbx and the envelope
 * The gates' charge after an envelope step returns through these resistors and vbx, and the
 * output phase follows the gates' mean, so the time constant is kept near 2 ns at the cost of
 * about 0.5 mW of gate loss a side.
+* About 9 % of the envelope reaches the gates, so the pair's current falls with the envelope and
+* the locking angle holds still as the envelope falls.
 xrbiasp xgp vbx vss rppd w=2u l=3.6u $ 500 ohm
 xrbiasn xgn vbx vss rppd w=2u l=3.6u $ mirror of xrbiasp
+xrenvp xgp env vss rppd w=0.5u l=9.46u $ 5 kohm against the 500 ohm sets the share of the envelope on the gates
+xrenvn xgn env vss rppd w=0.5u l=9.46u $ mirror of xrenvp
 
 * Gate bias decoupling
 xcvbx vbx vss cap_cmim w=25.8u l=25.8u $ 1 pF

@@ -8,7 +8,7 @@ import sys
 from runs import ROOT, RunError, figures, sim, variant
 
 CORNERS = ["tt", "ss_hot"]
-FEEDS = [float(value) for value in sys.argv[1:]] or [0.40, 0.43, 0.45, 0.47, 0.49, 0.52]
+FEEDS = [float(value) for value in sys.argv[1:]] or [0.34, 0.36, 0.375, 0.39, 0.41, 0.45]
 FEED = r"^(xfeed{side} d{side} env coil) l=\S+"
 
 missing = []

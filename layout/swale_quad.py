@@ -36,6 +36,7 @@ TIERS = "pnnpnppn"
 # Resistors and capacitors, w and l in um
 RDEG = (20, 0.5)
 RBIAS = (2, 3.6)
+RENV = (0.5, 9.46)
 CCOUP = (38.2, 38.2)
 CNEU = (10, 10)
 CVBX = (25.8, 25.8)
@@ -70,6 +71,7 @@ GAP = 3.0
 CAP_GAP = 8.0
 VSS_STRAP = 6.0
 VSS_PLATE = 7.0
+TM2 = 2.2
 VSS_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 
 # Largest MIM the kit allows in one device (MIM.g), um2
@@ -160,6 +162,15 @@ def resistor(kind, size, x, y):
     place(cell, x - size[0] / 2, y - size[1] / 2)
     heads = sorted(boxes(cell, "Metal1"), key=lambda head: head.bottom)
     return [head.moved(x - size[0] / 2, y - size[1] / 2) for head in (heads[0], heads[-1])]
+
+
+def resistor_across(kind, size, x, y):
+    """Place a resistor centred on (x, y) running along x and return the boxes of its left and right heads."""
+    cell = pcell(kind, w=f"{size[0]}u", l=f"{size[1]}u")
+    trans = db.DTrans(db.DTrans.R90, x + size[1] / 2, y - size[0] / 2)
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    heads = sorted((trans * head for head in boxes(cell, "Metal1")), key=lambda head: head.left)
+    return heads[0], heads[-1]
 
 
 def tap(x1, y1, x2, y2):
@@ -424,6 +435,23 @@ for sign, drain, cross_gate, inj_gate in ((-1, "dp", "xgn", "gn"), (1, "dn", "xg
     label("TopMetal1", inj_gate, sign * inj_x["gate"], inj_y)
     label("TopMetal1", cross_gate, sign * cross_x["gate"], 0, port=False)
 
+# Feed a share of the envelope to the cross gates just below the cross pair
+# The envelope comes down the axis in TopMetal2, where it crosses both sides' drain straps alike.
+renv_y = cross_ring.bottom - 2.2
+for sign in (-1, 1):
+    x = sign * (cross_x["gate"] - GATE_RISER / 2 - 1.4 - RENV[1] / 2)
+    inner, outer = sorted(resistor_across("rppd", RENV, x, renv_y), key=lambda head: abs(head.center().x))
+    for head in (inner, outer):
+        vias(head.left, head.bottom, head.right, head.top, "Metal1", "TopMetal1")
+        for layer in ("Metal2", "Metal3", "Metal4"):
+            box(layer, head.center().x - 0.3, renv_y - 0.3, head.center().x + 0.3, renv_y + 0.3)
+    box("TopMetal1", outer.center().x, renv_y - TM1 / 2, sign * cross_x["gate"], renv_y + TM1 / 2)
+    landing = (inner.center().x - TM2 / 2, renv_y - TM2 / 2, inner.center().x + TM2 / 2, renv_y + TM2 / 2)
+    box("TopMetal1", *landing)
+    box("TopMetal2", *landing)
+    top_vias(*landing)
+box("TopMetal2", -abs(inner.center().x) - TM2 / 2, renv_y - TM2 / 2, abs(inner.center().x) + TM2 / 2, renv_y + TM2 / 2)
+
 # Bias the cross gates from vbx below the cross pair
 vbx_y = rbias_y - RBIAS[1] / 2 - 3.0
 rdeg_y = vbx_y - 7.0 - RDEG[1]
@@ -474,6 +502,8 @@ box("Metal1", inj_ring.left, inj_ring.top - RING, inj_ring.right, env.bottom)
 for layer in VSS_LAYERS[1:]:
     box(layer, inj_ring.left, inj_ring.top + 0.5, inj_ring.right, env.bottom + 0.6)
 vias(inj_ring.left, inj_ring.top + 0.5, inj_ring.right, env.bottom, "Metal1", "Metal5")
+box("TopMetal2", -TM2 / 2, renv_y - TM2 / 2, TM2 / 2, env.center().y + TM2 / 2)
+top_vias(-TM2 / 2, env.center().y - TM2 / 2, TM2 / 2, env.center().y + TM2 / 2)
 label("TopMetal1", "env", 0, env.center().y)
 label("Metal1", "vss", 0, inj_ring.top - RING / 2)
 
