@@ -23,28 +23,28 @@ worst record with that residual alone.
      - tt
    * - Total
      - every residual at once
-     - -33.5
-     - -41.7
+     - -35.1
+     - -42.3
    * - Envelope
      - the output's lag and the bias tail after an envelope change
-     - -33.5
-     - -42.0
+     - -35.2
+     - -42.4
    * - Locking dynamics
      - the oscillator's lag behind the input phase (Adler's equation)
+     - -54.2
      - -55.6
-     - -57.4
    * - AM/PM
      - phase left by the 64-entry table
-     - -77.5
-     - -77.7
+     - -81.1
+     - -76.2
    * - AM/AM
      - amplitude left by the 64-entry table
-     - -79.3
-     - -75.1
+     - -87.5
+     - -79.7
    * - Floor
      - samples below the output at 0 V envelope (feedthrough)
-     - -73.1
-     - -63.5
+     - -97.4
+     - -64.7
 
 The envelope term sets the EVM at every corner. After an envelope change the cross-coupled
 gates' bias returns through their 500 ohm resistors and ``vbx`` with a time constant of 2 to
@@ -53,7 +53,7 @@ largest at ss_cold. The clipping itself, which the budget leaves to your front e
 -47.6 dB against the ideal constellation for the record of seed 1.
 
 With the clip at 0.9 V, 66 % of the samples and 29 % of the energy of the worst record need
-less than 0.4 V at tt, and 71 % and 35 % at ss_cold. The model's block runs therefore cover the envelope down
+less than 0.4 V at tt, and 67 % and 30 % at ss_cold. The model's block runs therefore cover the envelope down
 to 0 V.
 
 .. list-table:: EVM and budget terms by corner (dB)
@@ -65,47 +65,48 @@ to 0 V.
      - ss_cold
      - ff_cold
    * - Total (``evm`` row, at most -25)
-     - -41.7
-     - -38.7
-     - -33.5
-     - -45.1
+     - -42.3
+     - -37.7
+     - -35.1
+     - -46.7
    * - Envelope
-     - -42.0
-     - -38.8
-     - -33.5
-     - -45.5
+     - -42.4
+     - -37.7
+     - -35.2
+     - -47.0
    * - Locking dynamics
-     - -57.4
-     - -56.7
      - -55.6
-     - -59.0
+     - -54.3
+     - -54.2
+     - -57.3
    * - AM/PM
-     - -77.7
-     - -74.6
-     - -77.5
-     - -77.1
+     - -76.2
+     - -76.9
+     - -81.1
+     - -78.0
    * - AM/AM
-     - -75.1
-     - -75.3
-     - -79.3
-     - -75.8
+     - -79.7
+     - -84.2
+     - -87.5
+     - -84.0
    * - Floor
-     - -63.5
-     - -62.0
-     - -73.1
-     - -66.3
+     - -64.7
+     - -71.5
+     - -97.4
+     - -63.9
 
-The five records differ by about 0.8 dB, and seed 4 or 5 is the worst at every corner. With
-every hold of the block runs doubled, the EVM of the stage before the retune was 0.4 to 0.9 dB
-worse (``make model-checks`` on commit e970730, merged extracted quad, ``doc/model_checks.csv``),
-because the bias tail has a slower part than the 14 ns holds see. That run has not been repeated
-on this stage. The figures above are those of the holds that CI runs.
+The five records differ by about 0.5 dB, and seed 4 or 5 is the worst at every corner. With
+every hold of the block runs doubled (``make model-checks`` on commit 6d1c001,
+``doc/model_checks.csv``), the EVM is 0.2 dB better at tt and 0.9 dB better at ff_cold, and no
+level's phase moves by more than 0.22 degree. At ss_hot and ss_cold the model refuses the
+doubled runs as not settled, so those corners are not checked this way. The figures above are
+those of the holds that CI runs.
 
 Results
 -------
 
-The figures come from ``signoff run signoff/swale.toml`` in ``.ci/run`` on a clean clone of
-commit 33e087d, with an empty HOME. The quad is the folded extracted layout in every row, and
+The figures come from ``signoff sim`` of every bench of ``signoff/swale.toml`` at the four
+corners on commit 6d1c001. The quad is the folded extracted layout in every row, and
 the bias, driver and load are schematics with estimated wire loads. The input is 0 dBm at
 8.4 GHz and the envelope 0.9 V unless a row says otherwise.
 
@@ -120,31 +121,31 @@ the bias, driver and load are schematics with estimated wire loads. The input is
      - ff_cold
    * - Output power (dBm)
      - at least 8
-     - 9.33
-     - 7.63
-     - 9.65
-     - 10.28
+     - 9.64
+     - 8.16
+     - 9.87
+     - 10.52
    * - Output after power-up from zero rails (dBm)
      - at least 8
-     - 9.18
-     - 7.26
-     - 9.49
-     - 10.26
+     - 9.43
+     - 7.42
+     - 9.63
+     - 10.48
    * - PAE (%)
      - at least 15
-     - 16.8
-     - 14.1
-     - 20.6
-     - 17.9
+     - 20.2
+     - 17.7
+     - 24.1
+     - 20.8
    * - Largest quad terminal pair (V)
      - at most 3.3
-     - 1.82
      - 1.79
-     - 1.80
+     - 1.75
+     - 1.77
      - 1.74
    * - DC power (mW)
      - at most 55 at tt
-     - 45.1
+     - 40.7
      - 
      - 
      - 
@@ -152,56 +153,60 @@ the bias, driver and load are schematics with estimated wire loads. The input is
      - at most 1
      - 0.03
      - 0.04
-     - 0.17
+     - 0.10
      - 0.05
    * - AM/PM, 0.4 to 0.9 V (degrees)
      - at most 10
-     - 4.30
-     - 10.75
-     - 7.39
-     - 2.76
+     - 2.96
+     - 8.95
+     - 1.90
+     - 1.14
    * - AM/PM, eight mismatch samples (degrees)
      - at most 10
-     - 2.73 to 8.42
+     - 2.68 to 2.98
      - 
      - 
      - 
    * - Bias reference current after a rail ramp (uA)
      - at least 10
-     - 55.3
-     - 43.8
-     - 33.1
-     - 66.1
+     - 53.9
+     - 42.6
+     - 32.1
+     - 64.5
    * - Output with no input (dBm)
      - at least 0
-     - 8.25
-     - 5.13
-     - 8.75
-     - 9.37
+     - 7.88
+     - 3.54
+     - 8.31
+     - 9.31
    * - EVM after the table (dB, model)
      - at most -25
-     - -41.7
-     - -38.7
-     - -33.5
-     - -45.1
+     - -42.3
+     - -37.7
+     - -35.1
+     - -46.7
    * - Model AM/PM against the transistors (degrees)
      - at most 2
-     - 0.10
-     - 0.15
-     - 0.08
+     - 0.05
+     - 0.17
+     - 0.22
      - 0.04
 
-Output power, PAE and AM/PM are missed at ss_hot, and the output after power-up there. The run
-therefore ends ``SIGNOFF OPEN``, with every missed row listed in ``signoff/pending``. Only
-``SIGNOFF PASS`` is signed off.
+Every row is met at every corner but the output after power-up at ss_hot, where the output is
+still rising at the end of the run. The run therefore ends ``SIGNOFF OPEN``, with every missed
+row listed in ``signoff/pending``. Only ``SIGNOFF PASS`` is signed off.
 
-The rsil degeneration does not flatten AM/PM in this stage. The cross-coupled gates are
-AC-coupled and biased from a fixed ``vbx``, so the rsil drops only a few millivolts and sets no
-current that follows the envelope. With the feed re-centred at each value for the same AM/PM
-at tt (``make rsil-sweep``, ``doc/rsil_sweep.csv``), 0.62, 1.99 and 3.73 ohm give 9.33, 9.05
-and 8.73 dBm and 16.8, 15.7 and 14.6 % PAE at tt, so more degeneration only costs output and
-efficiency. The stage keeps 0.62 ohm, the least that the drawn resistor holds. AM/PM is set by
-the feed coil, which places the free-running frequency below the input (``doc/feed_sweep.csv``).
+PAE at 85 C holds with each corner's transistors and passives at every supply: 16.8 to 17.8 %
+with typical, 17.4 to 17.7 % with slow and 15.2 to 16.7 % with fast transistors, the least at
+1.32 V (the project's ``pae_hot`` row).
+
+AM/PM is held by biases that follow the envelope. The driver's gate centre tap takes about a
+sixth of the envelope, which offsets the injection gates' phase lag at a low drain voltage, and
+the cross-coupled gates take 9 % of it, so the pair's current falls with the envelope and the
+locking angle holds still. The feed coil places the free-running frequency about 200 MHz below
+the input at tt (``doc/feed_sweep.csv``). The rsil degeneration drops only a few millivolts,
+because the cross-coupled gates are AC-coupled and biased through resistors, and the stage keeps
+0.62 ohm, the least that the drawn resistor holds.
 
 Ports and operating conditions
 ------------------------------
@@ -303,45 +308,46 @@ the f_L that gives the measured slope.
      - ss_cold
      - ff_cold
    * - Gate-referred Adler bandwidth at 0.9 V and 0.4 V (GHz)
-     - 2.43, 3.64
-     - 2.32, 3.38
-     - 2.04, 2.55
-     - 2.68, 3.99
+     - 1.67, 2.16
+     - 1.42, 1.80
+     - 1.35, 1.60
+     - 2.08, 2.61
    * - Gate-referred centre frequency at 0.9 V and 0.4 V (GHz)
-     - 6.38, 5.40
-     - 6.53, 5.61
-     - 6.82, 6.44
-     - 6.20, 5.21
+     - 7.37, 7.01
+     - 7.64, 7.40
+     - 7.74, 7.76
+     - 7.06, 6.69
    * - Slope range at 0.9 V and 0.4 V (GHz)
-     - 1.35, 2.06
-     - 1.37, 1.90
-     - 1.30, 1.63
-     - 1.53, 2.40
+     - 1.32, 1.66
+     - 1.20, 1.49
+     - 1.17, 1.47
+     - 1.59, 1.97
    * - Lock range from the slope at 0.9 V, ``detune`` (GHz)
-     - 1.34
-     - 1.37
+     - 1.32
+     - 1.20
      - not settled
-     - 1.52
+     - 1.59
    * - ``ampm_error_deg``, 0.4 to 0.9 V (degrees)
-     - 0.10
-     - 0.15
-     - 0.08
+     - 0.05
+     - 0.17
+     - 0.22
      - 0.04
    * - Largest error after a 45 degree input phase step (degrees)
-     - 1.45
-     - 1.34
-     - 1.79
-     - 1.16
+     - 0.81
+     - 0.95
+     - 1.49
+     - 0.88
 
 The phase-step figure drives Adler's equation with the gate phase that the 8.4 GHz run
 measured after a 45 degree step of the input, and compares the locking angle with the run's,
 every eighth of a cycle for 2 ns. ``make model-checks`` runs the 8.4 GHz run down to 0 V,
 because the table and the model share the predicted curve there and CI checks it only from
-0.4 V up. It has not been rerun on this stage.
+0.4 V up. On commit 6d1c001 it gives 0.04, 0.19, 0.30 and 0.09 degree of agreement from 0 to
+0.9 V at tt, ss_hot, ss_cold and ff_cold.
 
-The ``model`` bench took 442 to 463 CPU seconds of ngspice a corner in that CI run, with every
-bench of both configurations sharing the 8 cores, which is over the 4 core-minute budget. With
-``signoff sim`` at ss_cold, beside one other run, it took 225 s. The Python part takes about
+The ``model`` bench took 531 to 540 CPU seconds of ngspice a corner in ``signoff sim`` of the
+four corners at once on the 8 cores (commit 6d1c001), which is over the 4 core-minute budget.
+The Python part takes about
 6 s, 2.4 s of it for the five OFDM records.
 
 The model refuses an envelope outside the range its runs measured, and a record that is
@@ -379,12 +385,14 @@ Limits not met
 ``signoff/pending`` lists every open row with its reason. The rows that bear on using the IP
 are these:
 
-* Output power, PAE and AM/PM at ss_hot, where the cross pair's current and loop gain fall
-  (1.33 against 1.98 at tt), and the fast, hot, low-supply crossing (7.92 dBm, 12.6 %).
-* The design budgets of loop gain (out of reach, 1.33 to 2.61 against 2), free-running
-  frequency, bias settling (5.6 to 8.1 ns against 5 ns), injection turn-on, and the lock range
-  and detuning term at ss_cold, where the ``detune`` bench does not settle.
-* The wiring resistance of the drawn quad, which costs 0.52 dB and 1.77 points of PAE in a
-  resistance extraction that CI does not run (``doc/rc_check.csv``).
-* Settled readings at ss_cold and ss_hot, where doubling every ``ampm`` hold moves a phase by
-  up to 0.56 degree.
+* The output after power-up at ss_hot, 7.42 dBm against 8, which is still rising when the
+  ``func`` run ends; the settled output there is 8.16 dBm.
+* The design budgets of loop gain (out of reach, 1.15 to 2.37 against 2), free-running
+  frequency at tt and ff_cold, bias settling (6.3 to 8.9 ns against 5 ns), injection turn-on,
+  and the lock range and detuning term at ss_cold, where the ``detune`` bench does not settle.
+* The wiring resistance of the drawn quad, which costs 0.51 dB and 2.27 points of PAE in a resistance extraction that CI
+  does not run (``doc/rc_check.csv``).
+* Settled readings. Doubling every ``ampm`` hold moves the phase at 0 V by 2.41 degrees at
+  ss_cold, where the output is 45 dB below its 0.9 V level (from 0.4 to 0.9 V by at most 0.26
+  degree), and with every hold of the model's runs doubled the model refuses its runs at ss_hot
+  and ss_cold as not settled.

@@ -76,8 +76,7 @@ Architecture review
      - Small deterministic kick through a resistor; a hundred-times kick must settle to
        the same output; a decaying record is refused.
      - ``osc``, phase test with a decaying tone, ``make kick`` (a kick a hundred times
-       larger settles to the same output and frequency within 0.01 dB at tt, ss_cold and
-       ff_cold; at ss_hot neither kick starts an oscillation)
+       larger settles to the same output and frequency within 0.01 dB at every corner)
      - yes
    * - The first architecture's runs came to 188 core-minutes, beyond a 2-core CI machine.
      - major
@@ -152,7 +151,8 @@ Review of the first transistor-level stage
      - ``vbx`` from a replica of the pair's own unit at 250 uA a unit, pmos mirrors that
        hold their current at the 1.08 V rail, a 350 um pair. A loop gain of 2 is out of
        reach with these devices at 2 dB of network loss (``doc/failures.rst``, "Oscillator
-       that cannot do the work"), and the stage does not oscillate at ss_hot.
+       that cannot do the work"); the stage oscillates at every corner, with a loop gain
+       of 1.15 at ss_hot.
      - ``loopgain`` with the ``loop_gain`` and ``single_mode`` rows, ``osc`` with the
        ``self_oscillation`` and ``free_running`` rows
      - yes (rows open)
@@ -274,9 +274,8 @@ Review of the revised architecture
        prediction, which the ``model_agreement`` row compares with a separate 8.4 GHz run.
      - ``model`` bench at every corner, ``tests/test_model.py`` (f_free of 8.45 GHz and f_L
        of 500 MHz given back, -5.74 degrees predicted at 8.4 GHz), the balun capacitor
-       fault, which moves ``ampm_error_deg`` to 2.32 degrees at ff_cold, and the step-up
-       capacitor fault, which moves it to 5.13 degrees at tt (both refused at ss_cold as not
-       settled, so not counted as caught; CI of commit 33e087d)
+       fault, which moves ``ampm_error_deg`` to 2.52 degrees at tt (refused at ss_cold as not
+       settled, so not counted as caught; ``signoff run --only faults`` on commit 6d1c001)
      - yes
 
 Review of the drawn and modelled stage
@@ -309,35 +308,36 @@ extracted quad at commit 6174ef9 unless a line names another run.
    * - On the faithful netlist the feed coil sets one trade of AM/PM against PAE, and the
        slow hot corner misses output power, PAE and AM/PM on any point of it.
      - blocker
-     - The load was retuned at tt (60 ohm balun arms, 0.45 nH series arms, 0.45 nH feed):
-       9.33 dBm, 16.8 % and 4.3 degrees at tt, 2.7 to 8.4 degrees over the eight mismatch
-       samples. ss_hot still misses (7.63 dBm, 14.1 %, 10.8 degrees). Moving the trade is
-       open.
+     - The injection and cross-coupled gate biases follow the envelope, which holds AM/PM
+       at its sources, and the feed is cut to 0.375 nH: 8.16 dBm, 17.7 % and 8.95 degrees
+       at ss_hot.
      - ``make feed-sweep`` (``doc/feed_sweep.csv``), ``signoff run`` at every corner,
        ``signoff/pending``
-     - yes (ss_hot open)
+     - yes
    * - The injection pair burns the efficiency: its gate peaks about 56 degrees before the
        drain minimum, so it conducts through the whole falling edge.
      - major
      - Not yet fixed. ``pout`` prints the drain voltage at the injection switch's turn-on
-       (0.9999 of the drain peak at tt).
+       (0.94 of the drain peak at tt).
      - ``pout`` (``turnon_share``, ``injection_duty``); a breakdown by device is not yet a bench
        figure
      - no
    * - The slow hot corner loses current, not threshold, and no single lever of bias,
        driver, feed, balun, arms or widths closed ss_hot.
      - major
-     - Not yet fixed. The cross pair's loop gain is 1.33 at ss_hot against 1.98 at tt.
+     - Not fixed at its cause. The envelope-following gate biases and the shorter feed bring
+       output power and PAE at ss_hot over their limits, but the cross pair's loop gain is
+       1.15 there against 1.73 at tt.
      - ``loopgain`` and ``pout`` at every corner
-     - yes (rows open)
+     - yes (loop gain open)
    * - The degeneration was judged with the feed fixed, which measured the mistuning that
        rsil causes.
      - major
      - The sweep re-centres the feed at each rsil for equal AM/PM at tt, and output and PAE
-       fall as rsil grows. The thesis's form, with the gates' DC level following the
-       envelope, is not yet tried.
+       fell as rsil grew. The gates' DC level now follows 9 % of the envelope through
+       resistors; the sweep was not rerun on that stage.
      - ``make rsil-sweep`` (``doc/rsil_sweep.csv``)
-     - yes (the thesis's form not tried)
+     - yes (not rerun on this stage)
    * - Wiring resistance of the drawn quad: about 1.2 ohm from each rsil head to its units,
        1.4 ohm of ``vss`` between the rsil low heads, 1.2 to 1.3 ohm from each drain to its
        port and 2.3 ohm between the arrays.
@@ -412,4 +412,9 @@ Review of the architecture revised from the drawn stage
      - major
      - The crossings are rerun on the retuned stage and listed.
      - ``make crossings`` (``doc/crossings.csv``)
-     - yes (open)
+     - yes
+   * - PAE missed 15 % at 85 C with typical and fast transistors, which no corner ran.
+     - major
+     - Injection and cross-coupled gate biases follow the envelope; feed cut to 0.375 nH.
+     - ``pae_hot`` row
+     - yes

@@ -43,79 +43,90 @@ does all of this from a bare machine, with the system packages it needs.
 
 ## Results
 
-The figures of the table below come from the CI run of commit 33e087d (`.ci/run` on a clean clone with an
-empty HOME, `build/signoff/swale/spec/table.md`), with the folded extracted quad in every row.
-The bias, driver and load are schematics with estimated wire loads, which is why signoff calls
-its rows "on the schematic". The input is 0 dBm available at 8.4 GHz and the envelope 0.9 V
-unless a line says otherwise.
+The figures of the table below come from `signoff sim` of every bench at the four corners on
+commit 6d1c001, with the folded extracted quad in every row (`build/signoff/swale/spec/table.md`
+holds the same rows after `signoff run`). The bias, driver and load are schematics with
+estimated wire loads, which is why signoff calls its rows "on the schematic". The input is 0
+dBm available at 8.4 GHz and the envelope 0.9 V unless a line says otherwise.
 
-Every row of the specification is met at tt, including AM/PM over its eight mismatch samples
-(2.7 to 8.4 degrees). At the other corners the stage meets every row but output power, PAE and
-AM/PM at ss_hot (7.63 dBm, 14.1 % and 10.75 degrees) and the output after power-up there (7.26
-dBm). The stage locks from 8.0 to 8.8 GHz at every corner, oscillates on its own at every
-corner, and meets EVM (-33.5 dB at ss_cold) and the model's agreement (0.15 degree). Of the
-project's own rows, loop gain (1.98 at tt, 1.33 at ss_hot), free-running frequency, bias
-settling, injection turn-on, and the lock range and detuning term at ss_cold are open. Every
-open item, with its reason, is in `signoff/pending`, which `make test` prints, and the run ends
-`SIGNOFF OPEN`.
+Every row of the specification is met at every corner, AM/PM over its eight mismatch samples
+included, but the output after power-up at ss_hot (7.42 dBm against 8), where the output is
+still rising at the end of the run. The stage locks from 8.0 to 8.8 GHz at every corner,
+oscillates on its own at every corner, holds at least 15.2 % PAE at 85 C with typical, slow
+and fast transistors at every supply, and meets EVM (-35.1 dB at ss_cold) and the model's
+agreement (0.22 degree). Of the project's own rows, loop gain (1.73 at tt, 1.15 at ss_hot),
+free-running frequency at tt and ff_cold, bias settling, injection turn-on, and the lock range
+and detuning term at ss_cold are open. Every open item, with its reason, is in
+`signoff/pending`, which `make test` prints, and the run ends `SIGNOFF OPEN`.
 
 | Figure | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Output power (dBm) | `pout` | 9.33 | 7.63 | 9.65 | 10.28 |
-| Output power after power-up (dBm) | `func` | 9.18 | 7.26 | 9.49 | 10.26 |
-| PAE (%) | `pout` | 16.8 | 14.1 | 20.6 | 17.9 |
-| Envelope DC power, 1 ohm included (mW) | `pout` | 38.4 | 29.6 | 36.0 | 44.3 |
-| Driver rail DC power, driver and bias (mW) | `pout` | 6.77 | 4.40 | 3.92 | 9.58 |
-| Driver DC power (mW) | `driver` | 5.10 | 3.34 | 2.99 | 7.36 |
-| Bias DC power (mW) | `startup` | 1.67 | 1.06 | 0.93 | 2.22 |
-| Quad drain efficiency (%) | `pout` | 36.9 | 31.8 | 42.2 | 40.8 |
-| Load network loss, drains to `out` (dB) | `pout` | 1.88 | 1.88 | 1.89 | 1.94 |
-| Loop gain of the cross-coupled pair at 8.4 GHz | `loopgain` | 1.98 | 1.33 | 2.52 | 2.61 |
-| Free-running frequency with no input (GHz) | `osc` | 7.97 | 8.10 | 8.20 | 7.88 |
-| Output with no input (dBm) | `osc` | 8.25 | 5.13 | 8.75 | 9.37 |
-| Lock range at 0.9 V and 0.4 V, from the slope (GHz) | `detune` | 1.34, 2.06 | 1.37, 1.89 | not settled | 1.52, 2.40 |
-| Detuning term (degrees) | `detune` | 1.14 | -1.42 | not settled | 2.32 |
-| AM/PM spread, 0.4 to 0.9 V (degrees) | `ampm` | 4.30 | 10.75 | 7.39 | 2.76 |
-| AM/PM spread, eight mismatch samples (degrees) | `ampm` | 2.73 to 8.42 | | | |
-| Feedthrough at 0 V against 0.9 V (dB) | `ampm` | -30.1 | -29.5 | -33.8 | -31.2 |
-| Largest phase drift at 8.2 and 8.6 GHz (degrees) | `lock` | 0.03 | 0.04 | 0.17 | 0.05 |
-| Largest phase drift at 8.0 and 8.8 GHz, stretch (degrees) | `lock` | 0.04 | 0.03 | 0.11 | 0.05 |
-| Largest quad terminal pair (V) | `pout` | 1.82 | 1.79 | 1.80 | 1.74 |
-| Largest lv terminal pair (V) | `driver` | 1.20 | 1.09 | 1.12 | 1.32 |
-| Injection-gate swing and low point (V) | `driver` | 0.77, 0.22 | 0.77, 0.20 | 0.84, 0.08 | 0.80, 0.08 |
-| Drain voltage at injection turn-on, share of peak | `pout` | 0.9999 | 0.9997 | 0.995 | 0.985 |
-| Slowest bias node after an envelope step (ns) | `ampm` | 6.7 | 8.1 | 7.0 | 5.6 |
-| EVM after the correction table, worst of five records (dB) | `model` | -41.7 | -38.7 | -33.5 | -45.1 |
-| Model AM/PM against the transistors, 0.4 to 0.9 V (degrees) | `model` | 0.10 | 0.15 | 0.08 | 0.04 |
-| Slope range at 0.9 V, the model's inverse slope of the locking angle (GHz) | `model` | 1.35 | 1.37 | 1.30 | 1.53 |
+| Output power (dBm) | `pout` | 9.64 | 8.16 | 9.87 | 10.52 |
+| Output power after power-up (dBm) | `func` | 9.43 | 7.42 | 9.63 | 10.48 |
+| PAE (%) | `pout` | 20.2 | 17.7 | 24.1 | 20.8 |
+| Envelope DC power, 1 ohm included (mW) | `pout` | 33.4 | 26.3 | 31.2 | 39.2 |
+| Driver rail DC power, driver and bias (mW) | `pout` | 7.29 | 5.01 | 4.83 | 10.16 |
+| Driver DC power (mW) | `driver` | 5.29 | 3.75 | 3.71 | 7.50 |
+| Bias DC power (mW) | `startup` | 2.02 | 1.34 | 1.13 | 2.67 |
+| Quad drain efficiency (%) | `pout` | 46.3 | 41.5 | 52.3 | 49.4 |
+| Load network loss, drains to `out` (dB) | `pout` | 2.01 | 2.04 | 2.04 | 2.06 |
+| Loop gain of the cross-coupled pair at 8.4 GHz | `loopgain` | 1.73 | 1.15 | 2.08 | 2.37 |
+| Free-running frequency with no input (GHz) | `osc` | 8.22 | 8.35 | 8.44 | 8.10 |
+| Output with no input (dBm) | `osc` | 7.88 | 3.54 | 8.31 | 9.31 |
+| Lock range at 0.9 V and 0.4 V, from the slope (GHz) | `detune` | 1.32, 1.67 | 1.20, 1.49 | not settled | 1.59, 1.97 |
+| Detuning term (degrees) | `detune` | -1.61 | -0.95 | not settled | -0.89 |
+| AM/PM spread, 0.4 to 0.9 V (degrees) | `ampm` | 2.96 | 8.95 | 1.90 | 1.14 |
+| AM/PM spread, eight mismatch samples (degrees) | `ampm` | 2.68 to 2.98 | | | |
+| Feedthrough at 0 V against 0.9 V (dB) | `ampm` | -30.6 | -33.2 | -44.8 | -30.3 |
+| Largest phase drift at 8.2 and 8.6 GHz (degrees) | `lock` | 0.03 | 0.04 | 0.10 | 0.05 |
+| Largest phase drift at 8.0 and 8.8 GHz, stretch (degrees) | `lock` | 0.07 | 0.07 | 0.12 | 0.05 |
+| Largest quad terminal pair (V) | `pout` | 1.79 | 1.75 | 1.77 | 1.74 |
+| Largest lv terminal pair (V) | `driver` | 1.18 | 1.07 | 1.14 | 1.31 |
+| Injection-gate swing and low point (V) | `driver` | 0.81, 0.15 | 0.79, 0.16 | 0.85, 0.06 | 0.82, 0.05 |
+| Drain voltage at injection turn-on, share of peak | `pout` | 0.94 | 0.95 | 0.89 | 0.90 |
+| Slowest bias node after an envelope step (ns) | `ampm` | 8.5 | 6.3 | 8.9 | 7.1 |
+| EVM after the correction table, worst of five records (dB) | `model` | -42.3 | -37.7 | -35.1 | -46.7 |
+| Model AM/PM against the transistors, 0.4 to 0.9 V (degrees) | `model` | 0.05 | 0.17 | 0.22 | 0.04 |
+| Slope range at 0.9 V, the model's inverse slope of the locking angle (GHz) | `model` | 1.32 | 1.20 | 1.17 | 1.59 |
 
-The stage trades AM/PM against output power and efficiency through one setting, the
-free-running frequency. With no input it falls as the envelope falls, while the lock range
-grows, so the locking angle holds still only when the oscillator sits below the input. The
-feed coil puts it there, about 430 MHz below 8.4 GHz at tt, at the cost of the injection
-switch turning on late in the drain swing. `make feed-sweep` records that trade:
+PAE at 85 C, the project's `pae_hot` row, with each corner's transistors and passives taken
+hot at every supply (`pout`):
+
+| Transistors and passives | 1.08 V | 1.2 V | 1.32 V |
+|---|---|---|---|
+| tt | 17.8 % | 17.3 % | 16.8 % |
+| ss, wcs (ss_cold's) | 17.7 % | 17.7 % | 17.4 % |
+| ff, bcs (ff_cold's) | 16.7 % | 15.9 % | 15.2 % |
+
+AM/PM has two sources in this stage, and each is held by a bias that follows the envelope.
+The injection gates' phase lags as the envelope falls, because their gate-drain capacitance
+loads the tuned gate network more at a low drain voltage. The driver's gate centre tap
+therefore takes about a sixth of the envelope through 4.7 kohm against 1 kohm from `vbq`,
+which lowers that capacitance's share at a low envelope. The oscillator's locking angle
+moves with the detuning and the lock range, and the cross-coupled gates take 9 % of the
+envelope through 5 kohm against their 500 ohm bias resistors, so the pair's current falls
+with the envelope and the angle holds still. The feed coil then sets the free-running
+frequency about 200 MHz below the input at tt, which trades AM/PM at ss_hot against output
+and PAE. `make feed-sweep` records that trade:
 
 | Feed (nH) | AM/PM at tt (deg) | Pout at tt (dBm) | PAE at tt (%) | f_free at tt (GHz) | AM/PM at ss_hot (deg) | Pout at ss_hot (dBm) | PAE at ss_hot (%) |
 |---|---|---|---|---|---|---|---|
-| 0.4 | 12.08 | 9.68 | 19.2 | 8.094 | 20.99 | 8.18 | 16.9 |
-| 0.43 | 7.15 | 9.48 | 17.7 | 8.013 | 14.42 | 7.87 | 15.2 |
-| 0.45 (chosen) | 4.30 | 9.33 | 16.8 | 7.972 | 10.75 | 7.63 | 14.1 |
-| 0.47 | 1.76 | 9.17 | 15.9 | 7.939 | 7.61 | 7.38 | 13.0 |
-| 0.49 | 0.54 | 9.01 | 15.0 | 7.910 | 4.96 | 7.12 | 12.0 |
-| 0.52 | 3.41 | 8.76 | 13.8 | 7.875 | 1.78 | 6.73 | 10.7 |
+| 0.34 | 10.12 | 9.76 | 21.4 | 8.416 | 18.30 | 8.31 | 18.8 |
+| 0.36 | 5.86 | 9.71 | 20.8 | 8.293 | 12.80 | 8.25 | 18.3 |
+| 0.375 (chosen) | 2.96 | 9.64 | 20.2 | 8.220 | 8.95 | 8.16 | 17.7 |
+| 0.39 | 0.74 | 9.57 | 19.5 | 8.160 | 5.40 | 8.04 | 17.0 |
+| 0.41 | 2.89 | 9.45 | 18.6 | 8.096 | 1.15 | 7.85 | 15.9 |
+| 0.45 | 8.23 | 9.17 | 16.7 | 8.007 | 5.78 | 7.39 | 13.7 |
 
-The degeneration does not flatten AM/PM in this stage. The cross-coupled gates are
-AC-coupled and biased from a fixed `vbx`, so the rsil drops only a few millivolts and sets
-no current that follows the envelope. With the feed re-centred at each value for the same
-AM/PM at tt (`make rsil-sweep`), more rsil costs output power and PAE:
+The chosen feed keeps about a degree of AM/PM and 0.16 dB of output power in hand at ss_hot.
 
-| rsil (ohm) | Feed (nH) | AM/PM at tt (deg) | Pout at tt (dBm) | PAE at tt (%) | AM/PM at ss_hot (deg) | Pout at ss_hot (dBm) | PAE at ss_hot (%) |
-|---|---|---|---|---|---|---|---|
-| 0.62 | 0.450 | 4.30 | 9.33 | 16.8 | 10.75 | 7.63 | 14.1 |
-| 1.99 | 0.467 | 4.23 | 9.05 | 15.7 | 11.10 | 7.25 | 12.9 |
-| 3.73 | 0.489 | 4.20 | 8.73 | 14.6 | 11.40 | 6.83 | 11.7 |
-
-The rsil is kept at 0.62 ohm, the least that the drawn resistor holds.
+The rsil degeneration does not set the pair's current in this stage. The cross-coupled gates
+are AC-coupled and their DC bias comes from `vbx` and the envelope through resistors, so the
+rsil drops only a few millivolts. `make rsil-sweep`, with the feed re-centred at each value for
+the same AM/PM at tt, was run on the stage before the envelope-following gate bias (commit
+33e087d, `doc/rsil_sweep.csv`): 0.62, 1.99 and 3.73 ohm gave 9.33, 9.05 and 8.73 dBm and 16.8,
+15.7 and 14.6 % PAE at tt, and it has not been rerun on this stage. The rsil is kept at 0.62
+ohm, the least that the drawn resistor holds.
 
 ### The extracted quad
 
@@ -131,16 +142,17 @@ folded netlist and on signoff's own finger-by-finger extraction at tt (`doc/fold
 
 | Figure at tt | Folded | Fingers | Tolerance |
 |---|---|---|---|
-| Output power (dBm) | 9.3281 | 9.3281 | 0.2 dB |
-| PAE (%) | 16.767 | 16.767 | 1 point |
-| Free-running frequency (GHz) | 7.9723 | 7.9723 | 30 MHz |
-| Loop gain at 8.4 GHz | 1.9814 | 1.9814 | 10 % |
-| AM/PM spread (degrees) | 4.2973 | 4.2973 | |
-| ngspice CPU of `pout`, `osc`, `loopgain`, `ampm` (s) | 11, 31, 0.2, 79 | 166, 446, 9, 1353 | |
+| Output power (dBm) | 9.645 | 9.645 | 0.2 dB |
+| PAE (%) | 20.2 | 20.2 | 1 point |
+| Free-running frequency (GHz) | 8.2198 | 8.2198 | 30 MHz |
+| Loop gain at 8.4 GHz | 1.7266 | 1.7266 | 10 % |
+| AM/PM spread (degrees) | 2.9606 | 2.9606 | |
+| ngspice CPU of `pout`, `osc`, `loopgain`, `ampm` (s) | 16, 43, 0.7, 94 | 198, 514, 17, 1769 | |
 
 `make rc-check` runs `pout` at tt on the fingers with capacitance only and with a resistance
-extraction (`doc/rc_check.csv`). The wiring costs 0.52 dB and 1.77 points of PAE (9.35 dBm and 16.86 % capacitance only, 8.83 dBm and 15.09 % with resistance), against 0.2 dB and 1 point. The
-wiring was widened once, from 0.96 dB and 4.4 points, and the two attempts are in
+extraction (`doc/rc_check.csv`). The wiring costs 0.51 dB and 2.27 points of PAE (9.66 dBm and
+20.26 % capacitance only, 9.15 dBm and 17.99 % with resistance), against 0.2 dB and 1 point.
+The wiring was widened once, from 0.96 dB and 4.4 points, and the two attempts are in
 `doc/attempts/`. CI extracts capacitance only.
 
 ### Design runs outside CI
@@ -148,42 +160,42 @@ wiring was widened once, from 0.96 dB and 4.4 points, and the two attempts are i
 | Run | What it shows | Result |
 |---|---|---|
 | `make fold-check` (`doc/fold_check.csv`) | The folded quad against signoff's own finger-by-finger extraction at tt | equal to every printed digit in `pout`, `osc`, `loopgain` and `ampm` |
-| `make rc-check` (`doc/rc_check.csv`) | `pout` at tt on the fingers with a resistance extraction | 0.52 dB and 1.77 points below capacitance only, against 0.2 dB and 1 point (open) |
+| `make rc-check` (`doc/rc_check.csv`) | `pout` at tt on the fingers with a resistance extraction | 0.51 dB and 2.27 points below capacitance only, against 0.2 dB and 1 point (open) |
 | `make feed-sweep` (`doc/feed_sweep.csv`) | AM/PM, output and PAE against the feed coil at tt and ss_hot | the table above |
-| `make rsil-sweep` (`doc/rsil_sweep.csv`, `doc/rsil_sweep.png`) | The same, against rsil, with the feed re-centred at each value | the table above; with 3.73 ohm the `osc` run at ss_hot was still growing at 30 ns, so its free-running frequency reads none and the run ends with an error |
-| `make mismatch-hot`, 8 samples at ss_hot | AM/PM with mismatch | not rerun on this stage |
-| `make kick` (`doc/kick.csv`) | The CI kick and one a hundred times larger | the same output and frequency at every corner, ss_hot included (5.13 dBm at 8.10 GHz) |
-| `make crossings` (`doc/crossings.csv`) | Each block's shortest bench at the four crossings | every block works; the fast, hot, low-supply crossing gives 7.92 dBm and 12.6 % PAE (open), and the other three meet output power and PAE |
-| `make settle` (`doc/settling.csv`) | Every `ampm` hold, the `pout` run and the `lock` run doubled | the largest phase move is 0.17 degree at tt, 0.21 at ff_cold, 0.32 at ss_hot and 0.56 at ss_cold, where `vbn` creeps over the run (open); output power moves by at most 0.006 dB, and the lock drift stays under 0.2 degree |
-| `make model-checks` (`doc/model_checks.csv`) | The `model` bench with every hold doubled, and with its 8.4 GHz run down to 0 V | not rerun on this stage; the file holds the figures of commit e970730 |
+| `make rsil-sweep` (`doc/rsil_sweep.csv`, `doc/rsil_sweep.png`) | The same, against rsil, with the feed re-centred at each value | not rerun on this stage; the file holds the figures of commit 33e087d, quoted above |
+| `make mismatch-hot`, 8 samples at ss_hot | AM/PM with mismatch | 7.74 to 9.17 degrees (`signoff sim` of `ampm` with eight samples, commit 6d1c001) |
+| `make kick` (`doc/kick.csv`) | The CI kick and one a hundred times larger | the same output and frequency at every corner, ss_hot included (3.54 dBm at 8.35 GHz) |
+| `make crossings` (`doc/crossings.csv`) | Each block's shortest bench at the four crossings | every block works, and every crossing meets output power and PAE; the fast, hot, low-supply crossing gives 8.70 dBm and 16.9 % |
+| `make settle` (`doc/settling.csv`) | Every `ampm` hold, the `pout` run and the `lock` run doubled | from 0.4 to 0.9 V the largest phase move is 0.07 degree at tt, 0.16 at ss_hot and ff_cold and 0.26 at ss_cold; at 0 V the phase at ss_cold, 45 dB below the 0.9 V output, moves 2.41 degrees (open); output power moves by at most 0.006 dB, and the lock drift stays under 0.1 degree |
+| `make model-checks` (`doc/model_checks.csv`) | The `model` bench with every hold doubled, and with its 8.4 GHz run down to 0 V | at tt and ff_cold no phase moves by more than 0.22 degree and the EVM by 0.2 and 0.9 dB; at ss_hot and ss_cold the model refuses the doubled runs as not settled (open); from 0 to 0.9 V the agreement is 0.04 to 0.30 degree |
 
-The fold, the resistance check and the sweeps were run with `signoff sim` on commits 3d06c82
-and 906e8ce, whose benches and circuits other than the model deck are those of the CI run. The
-design runs' CPU times were taken with other runs sharing the cores.
+The design runs were made with `signoff sim` on commit 6d1c001, but the rsil sweep, which was
+run on commit 33e087d before the envelope-following gate bias. The design runs' CPU times were
+taken with other runs sharing the cores.
 
 ### CPU time
 
 ngspice analysis time of one run at tt with the folded extracted quad, one thread each, in the
-CI run of commit 33e087d, where every bench of both configurations shares the 8 cores.
+`signoff sim` runs of commit 6d1c001 that the results table comes from, where other runs
+shared the 8 cores.
 
 | Bench | Seconds | Budget |
 |---|---|---|
-| `pout` | 5.7 | 60 |
-| `driver` | 14.3 | |
-| `lock` (one input frequency, 16 ns) | 14.0 | 60 |
-| `osc` | 20.6 | 60 |
-| `loopgain` | 0.4 | |
-| `ampm` | 72.7 | 120 |
-| `detune` | 66.4 | |
-| `func` | 17.7 | 120 |
-| `startup` | 0.7 | |
-| `model` (three runs) | 442 to 463 a corner; 225 at ss_cold with `signoff sim` beside one other run (commit 906e8ce) | 240 |
+| `pout` | 11.1 | 60 |
+| `driver` | 6.2 | |
+| `lock` (one input frequency, 16 ns) | 10.6 to 14.9 | 60 |
+| `osc` | 22.7 | 60 |
+| `loopgain` | 0.2 | |
+| `ampm` | 67.0 | 120 |
+| `detune` | 40.9 | |
+| `func` | 27.7 | 120 |
+| `startup` | 0.4 | |
+| `model` (three runs) | 531 to 540 a corner, with the four corners' twelve runs at once | 240 |
 
 The `model` row is open as `model-cpu` in `signoff/pending`. The whole of CI (`.ci/run` on a
-clean clone of commit 33e087d with an empty HOME) took 12 minutes 44 seconds of wall time on 8
-cores, including the eight mismatch samples of `ampm`, the `model` bench at four corners, the
-five planted faults (three of them run the `model` bench at every corner), the layout's DRC and
-LVS and the extraction.
+clean clone with an empty HOME) runs the eight mismatch samples of `ampm`, the `model` bench at
+four corners, the five planted faults (three of them run the `model` bench at every corner),
+the layout's DRC and LVS and the extraction; it has not been timed on this stage.
 
 ## Using it
 
@@ -210,16 +222,16 @@ LVS and the extraction.
 
 | Block | File | Contents |
 |---|---|---|
-| Bias | `circuit/swale_bias.spice` | 4:1 lv beta multiplier with a 2.45 kohm rppd and a start-up branch, at 50 uA at tt. `vbn` from four 2 um lv units, `vbq` (1.04 V at tt) from one injection unit at 400 uA, `vbx` (0.95 V at tt) from four cross-coupled units at 1 mA, so that the gates recover quickly after an envelope step. |
-| Driver | `circuit/swale_driver.spice` | Class-AB push-pull lv stage on each leg (58 um nmos, 164 um pmos) with a resonant input match, cross-neutralised lv gates, and a 244 fF tapped-capacitor step-up onto the injection gates with one 0.47 nH gate coil a side. |
-| Quad | `circuit/swale_quad.spice`, `layout/swale_quad.py` | Injection pair of 300 um a side and cross-coupled pair of 350 um a side, each built from 10 um, four-finger hv units; 0.62 ohm rsil degeneration; 2.2 pF gate coupling with 500 ohm bias resistors; 150 fF from each injection gate to the opposite drain; 1 pF on `vbx` and 5 pF on `env`. Drawn as two common-centroid arrays with dummies. |
-| Load | `circuit/swale_load.spice` | 0.45 nH feed coils to `env`, 0.45 nH series arms and a lattice balun with 60 ohm arms to 50 ohm. |
+| Bias | `circuit/swale_bias.spice` | 4:1 lv beta multiplier with a 2.51 kohm rppd and a start-up branch, at about 50 uA at tt. `vbn` from four 2 um lv units, `vbq` (0.98 V at tt) from two injection units at 800 uA, `vbx` (0.95 V at tt) from four cross-coupled units at 1 mA, so that the gates recover quickly after an envelope step. |
+| Driver | `circuit/swale_driver.spice` | Class-AB push-pull lv stage on each leg (58 um nmos, 164 um pmos) with a resonant input match, cross-neutralised lv gates, and a 244 fF tapped-capacitor step-up onto the injection gates with one 0.47 nH gate coil a side. The gates' centre tap is fed from `vbq` through 1 kohm and from `env` through 4.7 kohm. |
+| Quad | `circuit/swale_quad.spice`, `layout/swale_quad.py` | Injection pair of 300 um a side and cross-coupled pair of 350 um a side, each built from 10 um, four-finger hv units; 0.62 ohm rsil degeneration; 2.2 pF gate coupling with 500 ohm bias resistors to `vbx` and 5 kohm to `env`; 150 fF from each injection gate to the opposite drain; 1 pF on `vbx` and 5 pF on `env`. Drawn as two common-centroid arrays with dummies. |
+| Load | `circuit/swale_load.spice` | 0.375 nH feed coils to `env`, 0.45 nH series arms and a lattice balun with 60 ohm arms to 50 ohm. |
 | Top | `circuit/swale_pa.spice` | Connects the four blocks. Not a listed cell. |
 | Coil | `circuit/coil.spice` | The lumped coil with a Q of 10 at 8.4 GHz. Each block with coils includes it, because signoff wants every block netlist to define what it instantiates. |
 
 ![Layout of the quad](doc/swale_quad.png)
 
-The layout script prints the quad's size as 85.6 um by 331.6 um. Each drain carries 169 fF of
+The layout script prints the quad's size as 85.6 um by 331.6 um. Each drain carries 172 fF of
 wiring, and the two sides agree within 0.1 fF. The drains run on upper metal in spines, and the
 two arrays' drain risers are joined by a TopMetal2 strap. signoff checks that the folded
 netlist matches the layout.
@@ -240,17 +252,17 @@ describes how the model is built and what it prints.
 |---|---|---|
 | `startup_pullup_off.patch` | The start-up pull-up has its gate on `vdd` | `bias_startup` |
 | `rsil_pad_vias_missing.patch` | The rsil pads' vias are left out of the layout | LVS in `signoff/quad.toml` |
-| `balun_cap_to_ground.patch` | The lattice balun's capacitor `xcbaln` runs from `bb` to `vss` instead of `out` | not caught: `model_agreement` reads 1.93 degrees at tt, 0.51 at ss_hot and 2.32 at ff_cold, but the model refuses the slipped stage's 8.3 GHz run at ss_cold as not settled; listed in `signoff/pending` |
-| `stepup_cap_short_l.patch` | The driver's step-up capacitors have l=1.75u instead of 12.75u | not caught: `model_agreement` reads 5.13 degrees at tt, 4.12 at ss_hot and 6.30 at ff_cold, but the slipped stage does not settle at ss_cold; listed in `signoff/pending` |
-| `vbx_copy_m2.patch` | The `vbx` copy device has m=2 instead of m=20 | not caught: the model refuses every corner's block runs as not settled, so `evm` has no value; listed in `signoff/pending` |
+| `balun_cap_to_ground.patch` | The lattice balun's capacitor `xcbaln` runs from `bb` to `vss` instead of `out` | not caught: `model_agreement` reads 2.52 degrees at tt, 1.88 at ss_hot and 0.18 at ff_cold, but the model refuses the slipped stage's 8.4 GHz run at ss_cold as not settled; listed in `signoff/pending` |
+| `stepup_cap_short_l.patch` | The driver's step-up capacitors have l=1.75u instead of 12.75u | not caught: the slipped stage does not settle in the model's runs at any corner, so `model_agreement` has no value; listed in `signoff/pending` |
+| `vbx_copy_m2.patch` | The `vbx` copy device has m=2 instead of m=20 | not caught: the model refuses the block runs at tt, ss_hot and ss_cold as not settled, so `evm` has no value there, and ff_cold gives -44.8 dB; listed in `signoff/pending` |
 
 signoff counts a fault as caught only when its row fails with a value at the corners where it
 runs, so a slipped stage that the model refuses as not settled at one corner is not caught,
 however far it misses elsewhere. No planted circuit fault that moves a model figure is caught
-on this stage, and that stays open in `signoff/pending` (figures from the CI run of commit
-33e087d).
+on this stage, and that stays open in `signoff/pending` (figures from `signoff run
+signoff/swale.toml --only faults` on commit 6d1c001).
 
 ## Not built yet
 
-The two-bit trim is not built, and no lever has yet moved the trade at the slow hot corner.
-Every row that misses is listed with its figure in `signoff/pending`.
+The two-bit trim is not built. Every row that misses is listed with its figure in
+`signoff/pending`.
