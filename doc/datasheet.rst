@@ -164,9 +164,9 @@ the bias, driver and load are schematics with estimated wire loads. The input is
    * - AM/PM, eight mismatch samples (degrees)
      - at most 10
      - 2.68 to 2.98
-     - 
-     - 
-     - 
+     - 7.74 to 9.17
+     - 1.05 to 4.08
+     - 1.12 to 1.44
    * - Bias reference current after a rail ramp (uA)
      - at least 10
      - 53.9

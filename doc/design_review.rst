@@ -418,3 +418,8 @@ Review of the architecture revised from the drawn stage
      - Injection and cross-coupled gate biases follow the envelope; feed cut to 0.375 nH.
      - ``pae_hot`` row
      - yes
+   * - AM/PM with mismatch missed 10 degrees at ss_cold; the mismatch row ran at tt alone.
+     - minor
+     - Envelope-following gate biases cut the angle's dependence on ``vbx``; reference unchanged.
+     - ``ampm_mismatch_corners`` row
+     - yes

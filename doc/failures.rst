@@ -468,3 +468,19 @@ phase after the gates' tail and before the creep turns it, and the model takes e
 (EVM -35.1 dB at ss_cold against -35.1 dB with the 21 ns hold there). With every
 hold doubled the model refuses the runs at ss_hot and ss_cold as not settled, by 0.33 and 0.45
 degree (``make model-checks``), and that stays open in ``signoff/pending``.
+
+AM/PM with mismatch at ss_cold
+------------------------------
+
+Before the envelope-following gate bias, mismatch sample 6 gave 10.22 degrees of AM/PM at
+ss_cold against 10, and 9.68 at ss, 1.32 V and 85 C; the locked mismatch row runs at tt alone,
+so no run had shown it. The sample lowers all three bias outputs together (``vbx`` by 39 mV),
+a shift of the beta multiplier's reference current, whose loop devices are single 2 um by
+0.13 um units, and the pair's locking angle followed ``vbx`` steeply. With the cross-coupled
+and injection gates following the envelope the angle no longer rests on ``vbx`` alone: over
+eight samples the spread is 1.05 to 4.08 degrees at ss_cold, 6.04 to 6.34 at ss, 1.32 V and
+85 C, 7.74 to 9.17 at ss_hot and 1.12 to 1.44 at ff_cold (``signoff sim`` of ``ampm`` with
+eight samples, commit 6d1c001), and the project's ``ampm_mismatch_corners`` row holds it at
+the three corners. Loop devices of the same shape at four times the width and length were
+tried for the reference, but they raise its current from 54 to 90 uA at tt and reverse its
+corner order (107 uA at ss_cold), and were not kept; the reference is unchanged.

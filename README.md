@@ -76,7 +76,7 @@ and detuning term at ss_cold are open. Every open item, with its reason, is in
 | Lock range at 0.9 V and 0.4 V, from the slope (GHz) | `detune` | 1.32, 1.67 | 1.20, 1.49 | not settled | 1.59, 1.97 |
 | Detuning term (degrees) | `detune` | -1.61 | -0.95 | not settled | -0.89 |
 | AM/PM spread, 0.4 to 0.9 V (degrees) | `ampm` | 2.96 | 8.95 | 1.90 | 1.14 |
-| AM/PM spread, eight mismatch samples (degrees) | `ampm` | 2.68 to 2.98 | | | |
+| AM/PM spread, eight mismatch samples (degrees) | `ampm` | 2.68 to 2.98 | 7.74 to 9.17 | 1.05 to 4.08 | 1.12 to 1.44 |
 | Feedthrough at 0 V against 0.9 V (dB) | `ampm` | -30.6 | -33.2 | -44.8 | -30.3 |
 | Largest phase drift at 8.2 and 8.6 GHz (degrees) | `lock` | 0.03 | 0.04 | 0.10 | 0.05 |
 | Largest phase drift at 8.0 and 8.8 GHz, stretch (degrees) | `lock` | 0.07 | 0.07 | 0.12 | 0.05 |
@@ -163,7 +163,8 @@ The wiring was widened once, from 0.96 dB and 4.4 points, and the two attempts a
 | `make rc-check` (`doc/rc_check.csv`) | `pout` at tt on the fingers with a resistance extraction | 0.51 dB and 2.27 points below capacitance only, against 0.2 dB and 1 point (open) |
 | `make feed-sweep` (`doc/feed_sweep.csv`) | AM/PM, output and PAE against the feed coil at tt and ss_hot | the table above |
 | `make rsil-sweep` (`doc/rsil_sweep.csv`, `doc/rsil_sweep.png`) | The same, against rsil, with the feed re-centred at each value | not rerun on this stage; the file holds the figures of commit 33e087d, quoted above |
-| `make mismatch-hot`, 8 samples at ss_hot | AM/PM with mismatch | 7.74 to 9.17 degrees (`signoff sim` of `ampm` with eight samples, commit 6d1c001) |
+| `make mismatch-hot`, 8 samples at ss_hot | AM/PM with mismatch | 7.74 to 9.17 degrees, as the project's `ampm_mismatch_corners` row in CI |
+| `signoff sim signoff/swale.toml ampm --corner ss_cold --at temp=85 --at vdd=1.32 --samples 8` | AM/PM with mismatch with slow transistors at 85 C and 1.32 V | 6.04 to 6.34 degrees |
 | `make kick` (`doc/kick.csv`) | The CI kick and one a hundred times larger | the same output and frequency at every corner, ss_hot included (3.54 dBm at 8.35 GHz) |
 | `make crossings` (`doc/crossings.csv`) | Each block's shortest bench at the four crossings | every block works, and every crossing meets output power and PAE; the fast, hot, low-supply crossing gives 8.70 dBm and 16.9 % |
 | `make settle` (`doc/settling.csv`) | Every `ampm` hold, the `pout` run and the `lock` run doubled | from 0.4 to 0.9 V the largest phase move is 0.07 degree at tt, 0.16 at ss_hot and ff_cold and 0.26 at ss_cold; at 0 V the phase at ss_cold, 45 dB below the 0.9 V output, moves 2.41 degrees (open); output power moves by at most 0.006 dB, and the lock drift stays under 0.1 degree |
@@ -193,7 +194,7 @@ shared the 8 cores.
 | `model` (three runs) | 531 to 540 a corner, with the four corners' twelve runs at once | 240 |
 
 The `model` row is open as `model-cpu` in `signoff/pending`. The whole of CI (`.ci/run` on a
-clean clone with an empty HOME) runs the eight mismatch samples of `ampm`, the `model` bench at
+clean clone with an empty HOME) runs the eight mismatch samples of `ampm` at every corner, the `model` bench at
 four corners, the five planted faults (three of them run the `model` bench at every corner),
 the layout's DRC and LVS and the extraction; it has not been timed on this stage.
 
