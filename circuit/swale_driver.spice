@@ -52,7 +52,7 @@ xcnb nmid vss cap_cmim w=18u l=18u $ 490 fF
 * would lag with it. The lower bias at a low envelope takes that capacitance back out.
 * The trap shorts the common-mode second harmonic of the hv gates, which otherwise deepens
 * the gate low point. It carries no odd-mode signal, so it adds no resonance to the gate drive.
-xrgtb vbq gatemid vss rppd w=1u l=3.6u $ 1 kohm, about 2 ns with the gates; larger sags vbq at a low envelope
+xrgtb vbq gatemid vss rppd w=1u l=3.6u $ 1 kohm, about 2 ns with the gates, and with xrenv the divider that sets the envelope's share
 xrenv env gatemid vss rppd w=1u l=17.90u $ 4.7 kohm, sets the share of the envelope on the gates
 xcgtm gatemid vss cap_cmim w=16u l=16u $ 384 fF, 16.8 GHz series trap with the gate coils in parallel
 

@@ -394,5 +394,6 @@ are these:
   does not run (``doc/rc_check.csv``).
 * Settled readings. Doubling every ``ampm`` hold moves the phase at 0 V by 2.41 degrees at
   ss_cold, where the output is 45 dB below its 0.9 V level (from 0.4 to 0.9 V by at most 0.26
-  degree), and with every hold of the model's runs doubled the model refuses its runs at ss_hot
+  degree), the slowest bias node reads 9.6 to 16.8 ns, and the feedthrough at ss_cold moves
+  by 0.09 dB; with every hold of the model's runs doubled the model refuses its runs at ss_hot
   and ss_cold as not settled.

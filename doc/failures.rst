@@ -435,7 +435,8 @@ capacitance back out, and the cross-coupled gates follow 9 % of it (5 kohm again
 so the pair's current falls with the envelope and the locking angle holds still. The feed
 then drops to 0.375 nH, about 200 MHz below the input at tt. ``pae_hot`` reads 15.2 to
 17.8 % over its nine cases, and AM/PM is 3.0 degrees at tt and 9.0 at ss_hot. The loop
-gain at tt falls from 1.98 to 1.73.
+gain at tt falls from 1.98 to 1.73 (``signoff sim`` with the folded extracted quad, commit
+6d1c001).
 
 Injection gates at threshold with no envelope
 ---------------------------------------------
@@ -444,7 +445,8 @@ With the centre tap at 4.2 kohm from ``env`` and the reference resistor at 2.57 
 centre tap at a 0 V envelope sat near the hv threshold at ss_cold. The output there, about
 -33 dBm of feedthrough, followed each millivolt of ``vbq``, which crept as the mirror
 settled, and the ``model`` bench refused its runs as not settled: a phase would have moved
-2.05 degrees at ss_cold and 0.36 at ss_hot in a run twice as long. Longer holds did not
+2.05 degrees at ss_cold and 0.36 at ss_hot in a run twice as long (``signoff sim`` of
+``model`` with the folded extracted quad, on that circuit, which was not committed). Longer holds did not
 settle it. ``vbq`` comes from two injection units at 800 uA, so the centre tap's current
 moves it by a few millivolts only, the centre tap takes 4.7 kohm, which lifts it by about
 15 mV at 0 V, and the reference resistor is 2.51 kohm. The model then takes every corner.

@@ -156,20 +156,19 @@ def cap(size, x, y):
     return outline
 
 
-def resistor(kind, size, x, y):
-    """Place a straight resistor centred on (x, y) and return the boxes of its low and high heads."""
-    cell = pcell(kind, w=f"{size[0]}u", l=f"{size[1]}u")
-    place(cell, x - size[0] / 2, y - size[1] / 2)
-    heads = sorted(boxes(cell, "Metal1"), key=lambda head: head.bottom)
-    return [head.moved(x - size[0] / 2, y - size[1] / 2) for head in (heads[0], heads[-1])]
+def resistor(kind, size, x, y, across=False):
+    """Place a straight resistor centred on (x, y), along y or, across, along x.
 
-
-def resistor_across(kind, size, x, y):
-    """Place a resistor centred on (x, y) running along x and return the boxes of its left and right heads."""
+    Returns the boxes of its two heads, the low one or, across, the left one first.
+    """
     cell = pcell(kind, w=f"{size[0]}u", l=f"{size[1]}u")
-    trans = db.DTrans(db.DTrans.R90, x + size[1] / 2, y - size[0] / 2)
+    if across:
+        trans = db.DTrans(db.DTrans.R90, x + size[1] / 2, y - size[0] / 2)
+    else:
+        trans = db.DTrans(db.DTrans.R0, x - size[0] / 2, y - size[1] / 2)
     top.insert(db.DCellInstArray(cell.cell_index(), trans))
-    heads = sorted((trans * head for head in boxes(cell, "Metal1")), key=lambda head: head.left)
+    heads = sorted((trans * head for head in boxes(cell, "Metal1")),
+                   key=lambda head: head.left if across else head.bottom)
     return heads[0], heads[-1]
 
 
@@ -440,7 +439,7 @@ for sign, drain, cross_gate, inj_gate in ((-1, "dp", "xgn", "gn"), (1, "dn", "xg
 renv_y = cross_ring.bottom - 2.2
 for sign in (-1, 1):
     x = sign * (cross_x["gate"] - GATE_RISER / 2 - 1.4 - RENV[1] / 2)
-    inner, outer = sorted(resistor_across("rppd", RENV, x, renv_y), key=lambda head: abs(head.center().x))
+    inner, outer = sorted(resistor("rppd", RENV, x, renv_y, across=True), key=lambda head: abs(head.center().x))
     for head in (inner, outer):
         vias(head.left, head.bottom, head.right, head.top, "Metal1", "TopMetal1")
         for layer in ("Metal2", "Metal3", "Metal4"):

@@ -89,6 +89,11 @@ and detuning term at ss_cold are open. Every open item, with its reason, is in
 | Model AM/PM against the transistors, 0.4 to 0.9 V (degrees) | `model` | 0.05 | 0.17 | 0.22 | 0.04 |
 | Slope range at 0.9 V, the model's inverse slope of the locking angle (GHz) | `model` | 1.32 | 1.20 | 1.17 | 1.59 |
 
+Three kinds of figure in this table are not settled, and stay open as settled readings in
+`signoff/pending`: with every `ampm` hold doubled (`make settle`) the slowest bias node reads
+9.6 to 16.8 ns and the feedthrough at ss_cold moves by 0.09 dB, and with every hold of the
+`model` bench doubled (`make model-checks`) the model refuses its runs at ss_hot and ss_cold.
+
 PAE at 85 C, the project's `pae_hot` row, with each corner's transistors and passives taken
 hot at every supply (`pout`):
 
